@@ -1,0 +1,51 @@
+ESCAT bias amplifier residual offset, chopping in the front-end loop
+
+* ----------------------------------------------------------------------------
+* Supplies and VDDD-domain pins
+* ----------------------------------------------------------------------------
+VDD   VDD   0     PWL(0 0 10u {vdd})
+VDDD  VDDD  0     {vddd}
+VCLK  CLKS  0     PULSE(0 {vddd} 5u 5n 5n 4.995u 10u)
+RCLK  CLKS  CLK   1k
+RRST  0     RST_N 1k
+RSWP  0     SWAP  1k
+VBS   BSS   0     {vdd}
+RBS   BSS   BSH   1k
+RBSB  0     BSHB  1k
+
+* ----------------------------------------------------------------------------
+* Clock path, bias, front end, A1 and first integrator in reset
+* ----------------------------------------------------------------------------
+XLC   VDD VDDD 0 CLK   CLKI  CLKIB  escat_lshift_up
+XLR   VDD VDDD 0 RST_N RSTNI RSTNIB escat_lshift_up
+XLS   VDD VDDD 0 SWAP  SWI   SWIB   escat_lshift_up
+XCT   VDD 0 CLKI CLKIB SWI SWIB RSTNI RSTNIB CH CHB CLKH SWH SWHB RSTH RSTHB escat_ctrl
+Xbias VDD 0 IBA1 IBA2 IBI2 VREF                  escat_bias
+Xfe   VDD 0 VG SWH SWHB BSH BSHB VBEH VR1 X      escat_frontend
+Xa1   VDD 0 VR1 VBEH VG IBA1 CH CHB              escat_biasamp
+Xint1 VDD 0 VBEH X OUT1 VREF IBA2 RSTH RSTHB     escat_int1
+XMLI  IBI2 IBI2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u
+CCLKH CLKH  0     20f
+
+* The supply is ramped, so every sample starts from the same state without a
+* search for the operating point. reltol is tightened because the figure is
+* a few microvolts on nodes near 0.7 V.
+.options method=gear reltol=1e-5
+
+.control
+save VR1 VBEH CH VDD
+tran 10n 210u 0 50n
+
+* Ten whole cycles, from one rising CLK edge to the tenth after it
+let diff = v(VR1) - v(VBEH)
+meas tran mean_diff avg diff from=105u to=205u
+let offset_uv = mean_diff*1e6
+
+* Chopper phase high time at VDD/2
+let half = v(VDD)[length(v(VDD)) - 1]/2
+meas tran tch_high trig v(CH) val=$&half rise=12 targ v(CH) val=$&half fall=12
+let ch_high_ns = tch_high*1e9
+print offset_uv ch_high_ns
+.endc
+
+.end
