@@ -6,7 +6,7 @@
 .include spice/escat_afe.spice
 
 .param tclk   = 10u
-.param tedge  = 5n
+.param tedge  = 10n
 .param trel   = 22u
 .param tswap  = {25u + 64*tclk}
 * stop 6 us after the 128th cycle, at 1311 us
@@ -35,6 +35,9 @@ xafe   vdd vddd 0 clk rst_n swap bs  escat_afe
 Cbs    bs 0 10f  $ decimator input and wire
 
 
+* ngspice stops on a NaN at clock edges in about half of the runs at reltol
+* 1e-3. The tighter setting below is what the finished runs used.
+.option method=gear reltol=1e-4 minbreak=1n rshunt=1e12
 .save v(clk) v(rst_n) v(swap) v(bs) v(xafe.xfe.ta) v(xafe.xfe.ba) v(xafe.xfe.tb) v(xafe.xfe.bb) v(xafe.x) v(xafe.out1) v(xafe.vref)
 
 .control

@@ -6,7 +6,7 @@
 .include spice/escat_afe.spice
 
 .param tclk   = 10u
-.param tedge  = 5n
+.param tedge  = 10n
 
 * ----------------------------------------------------------------------------
 * Supplies and logic inputs through 1 kOhm

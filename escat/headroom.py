@@ -134,13 +134,25 @@ def probe(device):
 
 
 def deck(header, includes, ports, sources):
+    """One transient a state from a supply ramp, judged at its last point.
+
+    A transient is used in place of an operating point because the OP of the
+    self-biased loops does not converge in every mismatch sample.
+    """
     top_nets = ["vdd", "0", "vg", "swh", "swhb", "bsh", "bshb", "vbeh", "vr1", "x"]
+    saves = set()
+    lets = []
+    for number, s in enumerate(sources):
+        d = s.device
+        high, low = node(d.source, ports, top_nets), node(d.drain, ports, top_nets)
+        saves.update({f"v({high})", f"v({low})", probe(d)})
+        lets.append((number, d.name, f"v({high})-v({low})-{probe(d)}"))
     lines = [
         "* headroom of the front-end current sources",
         f".include {header}",
         *(f".include {path}" for path in includes),
         ".param sw=0 bs=0 ch=1",
-        "Vdd   vdd  0 {vdd}",
+        "Vdd   vdd  0 PWL(0 0 10u {vdd})",
         "Vswh  swh  0 {sw*vdd}",
         "Vswhb swhb 0 {(1-sw)*vdd}",
         "Vbsh  bsh  0 {bs*vdd}",
@@ -153,15 +165,17 @@ def deck(header, includes, ports, sources):
         f"xfe {' '.join(top_nets)} {FRONTEND}",
         "xa1 vdd 0 vr1 vbeh vg ib_a1 ch chb escat_biasamp",
         "xint1 vdd 0 vbeh x out1 vref ib_a2 rsth rsthb escat_int1",
+        "xmload ib_int2 ib_int2 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u",
+        ".option method=gear reltol=1e-4",
+        ".save " + " ".join(sorted(saves)),
         ".control",
     ]
     for sw, bs, ch in STATES:
-        lines += [f"alterparam sw={sw}", f"alterparam bs={bs}", f"alterparam ch={ch}", "reset", "op"]
-        for number, s in enumerate(sources):
-            d = s.device
-            vsd = f"v({node(d.source, ports, top_nets)})-v({node(d.drain, ports, top_nets)})"
-            lines.append(f"let margin{number} = {vsd}-{probe(d)}")
-            lines.append(f'echo "margin {sw}{bs}{ch} {d.name} $&margin{number}"')
+        lines += [f"alterparam sw={sw}", f"alterparam bs={bs}", f"alterparam ch={ch}", "reset", "tran 1u 200u 0 2u"]
+        lines.append("let last = length(time) - 1")
+        for number, name, expression in lets:
+            lines.append(f"let margin{number} = ({expression})[last]")
+            lines.append(f'echo "margin {sw}{bs}{ch} {name} $&margin{number}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

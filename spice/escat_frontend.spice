@@ -139,7 +139,7 @@ XRD4   VSS   VSS   VSS rppd w=0.5u l=102.5u
 XMU15  NB    VG    VDD   VDD sg13_hv_pmos w=3u l=15u as=1.20p ad=1.20p ps=6.8u pd=6.8u  $ own unit current
 XMNB   NB    NB    VSS   VSS sg13_hv_nmos w=2u l=10u as=0.80p ad=0.80p ps=4.8u pd=4.8u
 XMNC   VCASP NB    VSS   VSS sg13_hv_nmos w=2u l=10u as=0.80p ad=0.80p ps=4.8u pd=4.8u
-XMPC   VCASP VCASP VDD   VDD sg13_hv_pmos w=1u l=40u as=0.40p ad=0.40p ps=2.8u pd=2.8u  $ VSG 1.6 V leaves 0.6 V on each unit
+XMPC   VCASP VCASP VDD   VDD sg13_hv_pmos w=1u l=25u as=0.40p ad=0.40p ps=2.8u pd=2.8u  $ VSG near 1.45 V shares the room between unit and cascode
 
 * ----------------------------------------------------------------------------
 * Start-up

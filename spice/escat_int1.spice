@@ -11,32 +11,32 @@
 .subckt escat_int1_core VDD VSS VBEH X XG OUT VREF IB RSTH RSTHB
 
 * bias and tail
-MPB   IB    IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ reference diode for 1 uA
-MPT1  TAIL  IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ tail half, 1 uA
-MPT2  TAIL  IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ tail half, 1 uA
+XMPB   IB    IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ reference diode for 1 uA
+XMPT1  TAIL  IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ tail half, 1 uA
+XMPT2  TAIL  IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ tail half, 1 uA
 
 * input pair
-MP1   D2    VBEH  TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ weak inversion for gm, bulk on tail for headroom at 0.8 V
-MP2   DM    XG    TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ matches MP1
+XMP1   D2    VBEH  TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ weak inversion for gm, bulk on tail for headroom at 0.8 V
+XMP2   DM    XG    TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ matches MP1
 
 * first-stage load
-MN1   DM    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for output resistance
-MN2   D2    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MN1
+XMN1   DM    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for output resistance
+XMN2   D2    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MN1
 
 * output stage
-MN3   AO    D2    VSS   VSS   sg13_hv_nmos w=24u l=4u  as=8.2p  ad=8.2p  ps=48.7u pd=48.7u  $ 6x MN1 density at 6 uA, no systematic offset
-MPL   AO    IB    VDD   VDD   sg13_hv_pmos w=60u l=2u  as=20.4p ad=20.4p ps=120.7u pd=120.7u $ 6 uA, sources 3.7 uA into C1 with margin
+XMN3   AO    D2    VSS   VSS   sg13_hv_nmos w=24u l=4u  as=8.2p  ad=8.2p  ps=48.7u pd=48.7u  $ 6x MN1 density at 6 uA, no systematic offset
+XMPL   AO    IB    VDD   VDD   sg13_hv_pmos w=60u l=2u  as=20.4p ad=20.4p ps=120.7u pd=120.7u $ 6 uA, sources 3.7 uA into C1 with margin
 
 * miller compensation
-RC    D2    CM    VSS   rppd  w=0.5u l=26u                                                    $ about 13 kOhm, moves the Miller zero out of the right half plane
+XRC    D2    CM    VSS   rppd  w=0.5u l=26u                                                    $ about 13 kOhm, moves the Miller zero out of the right half plane
 XCC   CM    AO    cap_cmim w=36.5u l=36.5u                                                     $ 2 pF sets GBW near 2 MHz
 
 * output switch, open in reset
-MNS1  AO    RSTHB OUT   VSS   sg13_hv_nmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    $ transmission gate over the full output swing
-MPS1  AO    RSTH  OUT   VDD   sg13_hv_pmos w=16u  l=1u as=5.44p  ad=5.44p  ps=32.7u pd=32.7u
+XMNS1  AO    RSTHB OUT   VSS   sg13_hv_nmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    $ transmission gate over the full output swing
+XMPS1  AO    RSTH  OUT   VDD   sg13_hv_pmos w=16u  l=1u as=5.44p  ad=5.44p  ps=32.7u pd=32.7u
 
 * follower switch, closed in reset
-MNS2  AO    RSTH  X     VSS   sg13_hv_nmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    $ X is below 1.1 V, NMOS with gate at VDD
+XMNS2  AO    RSTH  X     VSS   sg13_hv_nmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u    $ X is below 1.1 V, NMOS with gate at VDD
 
 * integrating capacitor
 XC1A  X     OUT   cap_cmim w=91.3u l=91.3u                                                     $ four 12.5 pF plates make C1 = 50 pF
@@ -47,9 +47,9 @@ XC1D  X     OUT   cap_cmim w=91.3u l=91.3u
 * plate reset to VREF
 * The reset path has 29 kOhm in series with C1 to avoid a 50 pF load on the
 * follower at its crossover. C1 still settles within 3 us.
-MNS3  OUT   RSTH  RP    VSS   sg13_hv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
-MPS3  OUT   RSTHB RP    VDD   sg13_hv_pmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-RP    RP    VREF  VSS   rppd  w=0.5u l=56u                                                    $ 29 kOhm
+XMNS3  OUT   RSTH  RP    VSS   sg13_hv_nmos w=4u  l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+XMPS3  OUT   RSTHB RP    VDD   sg13_hv_pmos w=8u  l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XRP    RP    VREF  VSS   rppd  w=0.5u l=56u                                                    $ 29 kOhm
 
 * wire loads
 CwIB   IB    VSS  5f

@@ -11,16 +11,16 @@
 .subckt escat_int2_core VDD VSS IN VREF VS VG OUT IB RSTH RSTHB
 
 * bias and tail
-MNB   IB    IB    VSS   VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ reference diode for 1 uA
-MNT   TAIL  IB    VSS   VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ 1 uA tail
+XMNB   IB    IB    VSS   VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ reference diode for 1 uA
+XMNT   TAIL  IB    VSS   VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ 1 uA tail
 
 * input pair
-MN1   DM    VREF  TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ NMOS pair keeps the tail in saturation at VREF = 1.25 V
-MN2   OUT   VG    TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ matches MN1
+XMN1   DM    VREF  TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ NMOS pair keeps the tail in saturation at VREF = 1.25 V
+XMN2   OUT   VG    TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ matches MN1
 
 * mirror load
-MP1   DM    DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for gain
-MP2   OUT   DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MP1
+XMP1   DM    DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for gain
+XMP2   OUT   DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MP1
 
 * output load
 XCL   OUT   VSS   cap_cmim w=18.3u l=18.3u                                                $ 0.5 pF sets the unity-gain frequency
@@ -47,10 +47,10 @@ XC2   M     VS    cap_cmim w=115.5u l=115.5u                                    
 XCF   OUT   VS    cap_cmim w=18.3u l=18.3u                                                $ 0.5 pF bypasses R_z above 350 kHz so the OTA loop has one pole
 
 * reset, OTA as follower and C2 shorted
-MNS1  OUT   RSTH  VS    VSS   sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u  $ transmission gates, VREF is 1.25 to 1.8 V
-MPS1  OUT   RSTHB VS    VDD   sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-MNS2  M     RSTH  VS    VSS   sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
-MPS2  M     RSTHB VS    VDD   sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNS1  OUT   RSTH  VS    VSS   sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u  $ transmission gates, VREF is 1.25 to 1.8 V
+XMPS1  OUT   RSTHB VS    VDD   sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMNS2  M     RSTH  VS    VSS   sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+XMPS2  M     RSTHB VS    VDD   sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * wire loads
 CwIB   IB    VSS  5f

@@ -59,9 +59,10 @@ def test_worst_of_nothing_fails():
 def test_deck_probes_each_source_in_every_state():
     ports, sources = sources_of("frontend_ok.spice")
     text = headroom.deck("header.spice", ["cells.spice"], [p.lower() for p in ports], sources)
-    assert text.count("\nop\n") == 8
-    assert "let margin0 = v(vdd)-v(xfe.pc1)-@n.xfe.xmu1.nsg13_hv_pmos[vdss]" in text
-    assert "v(xfe.pc1)-v(xfe.pd1)-@n.xfe.xmc1.nsg13_hv_pmos[vdss]" in text
+    assert text.count("\ntran 1u 200u 0 2u\n") == 8
+    assert "(v(vdd)-v(xfe.pc1)-@n.xfe.xmu1.nsg13_hv_pmos[vdss])[last]" in text
+    assert "(v(xfe.pc1)-v(xfe.pd1)-@n.xfe.xmc1.nsg13_hv_pmos[vdss])[last]" in text
+    assert "@n.xfe.xmc1.nsg13_hv_pmos[vdss]" in text.split(".save")[1].splitlines()[0]
 
 
 def test_margins_are_parsed_and_checked():
