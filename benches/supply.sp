@@ -27,6 +27,9 @@ Vhalf  half    0  {vddd/2}
 xafe   vdd vddd 0 clk rst_n swap bs  escat_afe
 Cbs    bs 0 10f  $ decimator input and wire
 
+* ngspice stops on a NaN at clock edges in some runs at reltol 1e-3, see the
+* conversion bench
+.option method=gear reltol=1e-4 minbreak=1n rshunt=1e12
 .save v(bs) v(half) i(Vdd)
 
 * ----------------------------------------------------------------------------

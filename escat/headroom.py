@@ -166,7 +166,8 @@ def deck(header, includes, ports, sources):
         "xa1 vdd 0 vr1 vbeh vg ib_a1 ch chb escat_biasamp",
         "xint1 vdd 0 vbeh x out1 vref ib_a2 rsth rsthb escat_int1",
         "xmload ib_int2 ib_int2 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u",
-        ".option method=gear reltol=1e-4",
+        "* the npn stops the run near zero current early in the ramp without these",
+        ".option method=gear reltol=1e-4 itl4=100 gmin=1e-10",
         ".save " + " ".join(sorted(saves)),
         ".control",
     ]

@@ -27,7 +27,23 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 
 The table below gives every row of the specification and the figure that the last recorded run printed. Figures marked "schematic" come from transistor-level simulation of the hand-written schematics with estimated wire loads, at the corner named. Nothing has been drawn or extracted yet, and the modulator model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Result | Source | Run |
+|-----|-------|--------|--------|-----|
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | 0.29, 0.24, 0.45 °C | schematic, whole macro | convert at tt |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | 0.00 to 0.21 °C in the six runs that finished | schematic, whole macro | convert at tt, slow_cold, fast_hot; slow_cold at -40 °C and fast_hot at -40 and 125 °C stop in ngspice (pending) |
+| Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 25.9 µA | schematic, whole macro | supply at tt |
+| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic | bias_amp_ac at tt, slow_cold, fast_hot |
+| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | 15 to 33 µV over 20 samples | schematic | bias_amp_offset at slow_cold, mismatch |
+| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | least 189.6 mV in the 58 runs that finished, 2 stop in ngspice (pending) | schematic (not drawn yet) | headroom at slow_cold and fast_hot, mismatch |
+| I_P loop phase margin (frontend_loop_phase_margin) | at least 45° | 64.2 to 65.3° | schematic | loops at tt, slow_cold, fast_hot |
+| A2 phase margin (integrator1_phase_margin) | at least 45° | 69.5 to 72.9° | schematic | loops |
+| int2 OTA phase margin (integrator2_phase_margin) | at least 45° | 90.8 to 92.4° | schematic | loops |
+| Bias start-up (bias_startup) | at most 200 µs | 10 µs at every corner and supply (one clock cycle, the bench's resolution) | schematic | startup at 2.5 and 3.6 V, every corner |
+| I_PTAT start-up (frontend_startup) | at most 200 µs | 10 µs at every corner and supply (one clock cycle, the bench's resolution) | schematic | startup at 2.5 and 3.6 V, every corner |
+| Inaccuracy after one-point trim (inaccuracy) | ±2.0 °C at 3σ | not built | model | pending |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | not built | model | pending |
+| Model against transistors (model_agreement) | ±2 counts | not built | model | pending |
+| Logic bench, reset, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | logic | pending |
 
 The conversion rows use benches/convert.sp, which runs the whole macro for 128 cycles from reset with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that the front end's own currents call for in the same run (readout_error_c).
 
@@ -71,6 +87,8 @@ The project is judged by `signoff`, the sign-off tool installed on this machine,
 | frontend_dc | benches/frontend_dc.sp | sweep for the linearizer fit |
 | clock_path | benches/clock_path.sp | control-path timing, no row |
 
+The planted fault (tests/faults/no_frontend_startup.patch) removes the start-up of the I_P loop. It is not caught, because the loop starts without it (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
+
 The start-up figures are timed on the 10 µs supply ramp from its start. A 1 ms ramp cannot give any circuit a ready time under 200 µs from its start, so the bench runs it as well and prints no figure unless both loops come up on it and agree with the fast ramp within 5 %.
 
 ## 6 Use
@@ -81,7 +99,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, the IHP
 - `make check` runs what CI runs: the Python tests, then `signoff run signoff/escat.toml`.
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 
-TIMING_TEXT
+The 128-cycle transient of the whole macro at tt and 25 °C took 586 s of wall time with the CPU shared by nine such runs on 8 cores (signoff run of the convert bench, reltol 1e-4), and 536 s alone. That is over four times the 2 CPU-minute budget of the plan. The conversion bench runs at reltol 1e-4 because ngspice stops on a NaN at clock edges in about half of the runs at 1e-3 (doc/notes/modulator-timestep.md). The spec stage of `signoff run` took 22 minutes of wall time on 8 cores and the planted fault another 6 minutes, so CI runs a little over its 30-minute aim.
 
 ## 7 Repository
 
