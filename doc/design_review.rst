@@ -66,14 +66,17 @@ built stand in ``signoff/pending`` until the part exists.
      - serious
      - The start-up bench ramps the supply from the zero-current state. The supply bench
        prints only after BS has toggled.
-     - startup rows and the start-up fault; supply_current row
+     - startup rows and the start-up fault; supply_current row. The fault is not caught,
+       because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md)
    * - 7
      - The headroom row needs V_DSAT, which an extracted netlist cannot be probed for by
        device name.
      - serious
      - A command bench finds the current sources by their labelled drain, gate and source
        nets and reads their saturation voltage at the operating point.
-     - headroom row and its tests (swapped device, missing device)
+     - headroom row and its tests (swapped device, missing device). The command runs a short
+       transient in each swap, BS and chopper state, because the operating point of the
+       self-biased loops does not converge in every mismatch sample
    * - 8
      - A DC sweep holds the chopper in one state, so the model would read dV_BE plus the
        raw offset, about 2 °C at 125 °C for 1 mV.
