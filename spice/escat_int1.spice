@@ -17,14 +17,14 @@ XMPT2  TAIL  IB    VDD   VDD   sg13_hv_pmos w=10u l=2u  as=3.4p  ad=3.4p  ps=20.
 
 * input pair
 XMP1   D2    VBEH  TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ weak inversion for gm, bulk on tail for headroom at 0.8 V
-XMP2   DM    XG    TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ matches MP1
+XMP2   DM    XG    TAIL  TAIL  sg13_hv_pmos w=40u l=2u  as=13.6p ad=13.6p ps=80.7u pd=80.7u  $ matches XMP1
 
 * first-stage load
 XMN1   DM    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for output resistance
-XMN2   D2    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MN1
+XMN2   D2    DM    VSS   VSS   sg13_hv_nmos w=4u  l=4u  as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches XMN1
 
 * output stage
-XMN3   AO    D2    VSS   VSS   sg13_hv_nmos w=24u l=4u  as=8.2p  ad=8.2p  ps=48.7u pd=48.7u  $ 6x MN1 density at 6 uA, no systematic offset
+XMN3   AO    D2    VSS   VSS   sg13_hv_nmos w=24u l=4u  as=8.2p  ad=8.2p  ps=48.7u pd=48.7u  $ 6x XMN1 density at 6 uA, no systematic offset
 XMPL   AO    IB    VDD   VDD   sg13_hv_pmos w=60u l=2u  as=20.4p ad=20.4p ps=120.7u pd=120.7u $ 6 uA, sources 3.7 uA into C1 with margin
 
 * miller compensation

@@ -16,11 +16,11 @@ XMNT   TAIL  IB    VSS   VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7
 
 * input pair
 XMN1   DM    VREF  TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ NMOS pair keeps the tail in saturation at VREF = 1.25 V
-XMN2   OUT   VG    TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ matches MN1
+XMN2   OUT   VG    TAIL  VSS   sg13_hv_nmos w=10u l=2u as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ matches XMN1
 
 * mirror load
 XMP1   DM    DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ long for gain
-XMP2   OUT   DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches MP1
+XMP2   OUT   DM    VDD   VDD   sg13_hv_pmos w=4u  l=4u as=1.36p ad=1.36p ps=8.7u  pd=8.7u   $ matches XMP1
 
 * output load
 XCL   OUT   VSS   cap_cmim w=18.3u l=18.3u                                                $ 0.5 pF sets the unity-gain frequency
