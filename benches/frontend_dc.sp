@@ -82,7 +82,7 @@ wrdata frontend_dc.txt vbeh_swl_chh dvbe_swl_chh vbeh_swh_chh dvbe_swh_chh vbeh_
 * X and mu at 27 C, between the 25 and 30 C points
 let xr = (vbeh_swl_chh/dvbe_swl_chh + vbeh_swh_chh/dvbe_swh_chh + vbeh_swl_chl/dvbe_swl_chl + vbeh_swh_chl/dvbe_swh_chl)/4
 let x_27c = xr[13] + 0.4*(xr[14] - xr[13])
-let mu_27c = (6 - x_27c/4)/5
+let mu_27c = 1 - x_27c/27
 print x_27c mu_27c
 let x_m40c = xr[0]
 let x_125c = xr[33]

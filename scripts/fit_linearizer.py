@@ -20,7 +20,7 @@ CONFIG = "signoff/escat.toml"
 SWEEP = ROOT / "build/signoff/escat.sim.frontend_dc/spec/frontend_dc/tt/frontend_dc.txt"
 OUTPUT = ROOT / "escat/coefficients.json"
 
-A, B, M = 1, 6, 4
+A, B, M = 0, 6, 4.5
 DEGREE = 2
 ALPHAS = np.arange(8.0, 40.0, 0.05)
 

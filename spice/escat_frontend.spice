@@ -65,7 +65,8 @@ XSH8A  PD8   SWHB  TB    VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u 
 XSH8B  PD8   SWH   TA    VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * DAC units
-XSD9   PD9   VDD   X     VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u  $ always on, matches the switched units
+XSD9X  PD9   BSHB  X     VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u  $ a = 0, every DAC unit is steered
+XSD9D  PD9   BSH   DUMP  VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XSD10X PD10  BSHB  X     VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XSD10D PD10  BSH   DUMP  VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XSD11X PD11  BSHB  X     VSS sg13_hv_nmos w=2u l=1u   as=0.68p ad=0.68p ps=4.7u pd=4.7u
@@ -104,7 +105,7 @@ XQB3   BB    BB    VSS   VSS npn13G2 selft=0
 XQB4   BB    BB    VSS   VSS npn13G2 selft=0
 
 * dumper
-XQD1   DUMP  DUMP  VSS   VSS npn13G2 selft=0  $ 6 units on 3 sit 3.5 mV above the high group
+XQD1   DUMP  DUMP  VSS   VSS npn13G2 selft=0  $ 7 units on 3 sit 7 mV above the high group
 XQD2   DUMP  DUMP  VSS   VSS npn13G2 selft=0
 XQD3   DUMP  DUMP  VSS   VSS npn13G2 selft=0
 
@@ -118,14 +119,15 @@ XR1B1  TB    MB    VSS rppd w=0.5u l=102.5u
 XR1B2  MB    BB    VSS rppd w=0.5u l=102.5u
 
 * R2 from X
-XR21   X     R2N1  VSS rppd w=0.5u l=102.5u  $ 4 x R1
+XR21   X     R2N1  VSS rppd w=0.5u l=102.5u  $ 9 units, m = 4.5 holds mu within 0.3 to 0.72
 XR22   R2N1  R2N2  VSS rppd w=0.5u l=102.5u
 XR23   R2N2  R2N3  VSS rppd w=0.5u l=102.5u
 XR24   R2N3  R2N4  VSS rppd w=0.5u l=102.5u
 XR25   R2N4  R2N5  VSS rppd w=0.5u l=102.5u
 XR26   R2N5  R2N6  VSS rppd w=0.5u l=102.5u
 XR27   R2N6  R2N7  VSS rppd w=0.5u l=102.5u
-XR28   R2N7  VSS   VSS rppd w=0.5u l=102.5u
+XR28   R2N7  R2N8  VSS rppd w=0.5u l=102.5u
+XR29   R2N8  VSS   VSS rppd w=0.5u l=102.5u
 
 * dummies
 XRD1   VSS   VSS   VSS rppd w=0.5u l=102.5u
