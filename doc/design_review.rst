@@ -10,10 +10,12 @@ ESCAT design review
 ==========
 
 The plan was reviewed against the requirements before any circuit was drawn.
-Each case below was worked by hand from the kit's model files, and the plan
+Each case below was worked through from the kit's model files, and the plan
 was changed before design started. The table gives the failing case, its
 severity, the fix and the bench or row that must show it. Rows marked as not
-built stand in ``signoff/pending`` until the part exists.
+built stand in ``signoff/pending`` until the part exists. Cases 17 to 30 were
+found in a review of the first transistor-level release and of the updated plan,
+and case 31 in the front end's own sweep over the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +76,9 @@ built stand in ``signoff/pending`` until the part exists.
      - serious
      - A command bench finds the current sources by their labelled drain, gate and source
        nets and reads their saturation voltage at the operating point.
-     - headroom row and its tests (swapped device, missing device). The command runs a short
-       transient in each swap, BS and chopper state, because the operating point of the
-       self-biased loops does not converge in every mismatch sample
+     - headroom row and its tests (reversed device, crossed cascode, missing device). The
+       command runs a short transient in each swap, BS and chopper state, because the
+       operating point of the self-biased loops does not converge in every mismatch sample
    * - 8
      - A DC sweep holds the chopper in one state, so the model would read dV_BE plus the
        raw offset, about 2 °C at 125 °C for 1 mV.
@@ -87,7 +89,7 @@ built stand in ``signoff/pending`` until the part exists.
      - With a = 1, b = 4, m = 6 the bitstream average reaches 0.87 at 125 °C, close to
        overload.
      - moderate
-     - a = 1, b = 6, m = 4, giving 0.22 to 0.79.
+     - a = 1, b = 6, m = 4, giving 0.22 to 0.79. Superseded by case 31.
      - convert at 125 °C; frontend_dc bench
    * - 10
      - A 3-sigma statistic of the largest absolute error is half-normal and passes a design
@@ -136,3 +138,110 @@ built stand in ``signoff/pending`` until the part exists.
        a shorter sinc² (ratio 32 in fast mode, 256 in precise mode) over a window of 126 or
        1022 cycles centred on a SWAP edge.
      - decimator (not built), listed in signoff/pending
+   * - 17
+     - The nine conversions took about 9 CPU-minutes each at reltol 1e-4 and finished at
+       586 s of a 600 s time-out. With four more ngspice runs on the machine every
+       conversion timed out.
+     - serious
+     - One 128-cycle run at tt, 25 °C within 4 CPU-minutes, every time-out at three times
+       the measured time, and CI held to 164 CPU-minutes.
+     - convert bench time and CI time in the README
+   * - 18
+     - 3 of 9 conversions and 2 of 60 headroom samples stopped with "timestep too small".
+       No model returns a non-finite value. Newton diverges on the first try of a step at a
+       CLK edge, and every retry starts from the diverged iterate.
+     - serious
+     - Keep the first Newton try of an edge step from diverging, at its cause in the circuit
+       or the bench, shown on every run. Runs that still stop after three recorded attempts
+       stand in ``signoff/pending`` with their evidence.
+     - conversion and headroom rows with every run finishing (doc/notes/modulator-timestep.md)
+   * - 19
+     - At slow_cold, -40 °C the conversion failed its operating point with a fixed supply.
+     - serious
+     - The convert bench starts from a supply ramp with reset held.
+     - conversion row at slow_cold, -40 °C
+   * - 20
+     - readout_error_c compared the reading with one computed from the same run's X, which
+       moves with A2's offset and with the kicks on X.
+     - moderate
+     - The reference is V_BEH of the high group (BB, or BA once swapped) over the low-branch
+       R1 drop.
+     - conversion row; convert_post tests
+   * - 21
+     - The start-up bench printed a ready time for any final R1a drop above 20 mV. With A1's
+       bias removed the I_P loop ran away to 1.34 V and 0.58 V of R1a drop.
+     - serious
+     - The bench prints only when the drop is within 5 % of NF·(kT/q)·ln 7 at the run's
+       temperature and the bias current is inside the window that the bench states.
+     - startup rows; a copy with A1's bias removed prints nothing
+   * - 22
+     - escat_bias started by a capacitor kick on dV/dt against the leakage of a 16 µm NMOS,
+       which is of the same order at ff, 125 °C. Slow ramps and brown-outs were never run.
+     - serious
+     - The bias is shown starting on a 100 ms ramp and after a brown-out to 1.0 V at
+       slow_cold and fast_hot, on a deck without the clock.
+     - bias_ramps runs; the bias start-up fault
+   * - 23
+     - The fault that removes the I_P loop's start-up cannot be caught, because that loop has
+       no stable zero-current state.
+     - moderate
+     - A second circuit fault removes the beta multiplier's start-up and is aimed at the
+       bias_startup row. The first stays a listed miss.
+     - ``[[fault]]`` no_bias_startup
+   * - 24
+     - headroom.py placed the front end by port position, so an extracted netlist with
+       another port order would cross VDD, VG and X.
+     - moderate
+     - The ports are mapped by name.
+     - headroom tests with permuted ports and with a renamed port
+   * - 25
+     - μ reached 0.824 and int1 0.86 V of its 1 V span at fast_hot, 125 °C, and mismatch
+       takes both further.
+     - moderate
+     - μ is held inside 0.2 to 0.8 and int1 150 mV inside its output range at every corner.
+       See case 31 for the coefficients that allow it.
+     - convert at every corner (mu, int1_swing_v); frontend_dc at every corner
+   * - 26
+     - Magic names either diffusion of an hv MOS the source. A unit whose source is not VDD
+       failed every headroom run, and dropping the check gave a negative margin.
+     - serious
+     - Each current source is matched by its unordered pair of diffusion nets and oriented by
+       its solved voltages. Every unit is still required.
+     - headroom tests with a reversed unit and cascode that give the same margin; headroom
+       on the extracted core
+   * - 27
+     - Magic writes npn13g2 with only we and le, so the kit's default selft=1 and its
+       thermal-network NaN return in every transient that holds the extracted core.
+     - serious
+     - The sign-off uses an extracted netlist made from the extraction by a committed script
+       that adds selft=0 and nothing else.
+     - every transient bench on the extracted core
+   * - 28
+     - One count is 3.9 °C at fast_hot, 125 °C, so ±2 counts admit ±7.8 °C of model error.
+     - serious
+     - model_agreement also prints the count corrected by int1's residual charge from both
+       runs, and a goal of the project holds the two within 0.1 count.
+     - model_agreement bench and its goal (not built)
+   * - 29
+     - A sinc² of ratio 1024 spans 2047 cycles, so the precise word cannot come within 1024
+       cycles, and DOUT[23:0] was too narrow for the precise window's sum.
+     - moderate
+     - Precise mode uses a sinc² of ratio 256 averaged over 512 cycles, centred on a SWAP
+       edge, DONE only on full windows, and DOUT is μ scaled to 24 bits.
+     - logic_bench (not built)
+   * - 30
+     - The CI budget left out the listed start-up miss and the layout fault, and assumed
+       full use of the cores.
+     - moderate
+     - Every fault is counted, the layout fault is aimed at LVS, and CI is held to
+       164 CPU-minutes.
+     - CI time in the README
+   * - 31
+     - The front end's own sweep puts X at 7.52 (fast_hot, 125 °C) to 19.02 (slow_cold,
+       -40 °C). With a = 1 and b = 6 no value of m holds μ inside 0.2 to 0.8 over that span,
+       because it needs X/m of at least 2 at the top and at most 5 at the bottom, a ratio of
+       2.5 against 2.53.
+     - moderate
+     - Every DAC unit is steered (a = 0, b = 6) and R2 is nine units (m = 4.5), so
+       μ = 1 − X/27 runs from 0.30 to 0.72. A DAC step grows from 5 to 6 units.
+     - frontend_dc at every corner; convert at every corner (mu, int1_swing_v)

@@ -85,13 +85,19 @@ def window_average(time, values, edges, cycle_weights):
 
 
 def operating_point_mu(wave, edges, coefficients):
-    """The bitstream average that the front end's own currents call for, in the same run."""
+    """The bitstream average that the same run's front end calls for.
+
+    X is taken from V_BEH of the high group (BB, or BA once swapped) over the
+    R1 drop of the low branch, which A1 holds at dV_BE. Neither moves with
+    A2's offset or with the kicks on X that the loop itself makes.
+    """
     time = wave["time"]
     high = float(np.max(wave["clk"]))
     swapped = wave["swap"] > 0.5 * high
+    vbeh = np.where(swapped, wave["ba"], wave["bb"])
     drop = np.where(swapped, wave["tb"] - wave["bb"], wave["ta"] - wave["ba"])
     weights = triangle_weights(len(edges) - 1)
-    x_ratio = window_average(time, wave["x"], edges, weights) / window_average(time, drop, edges, weights)
+    x_ratio = window_average(time, vbeh, edges, weights) / window_average(time, drop, edges, weights)
     return coefficients.mu_from_x(x_ratio)
 
 

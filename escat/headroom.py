@@ -14,6 +14,8 @@ UNITS = 14
 FRONTEND = "escat_frontend"
 SUPPORT_CELLS = ("escat_bias", "escat_biasamp", "escat_int1")
 PMOS_MODELS = ("sg13_hv_pmos",)
+BENCH_NETS = {"vdd": "vdd", "vss": "0", "vg": "vg", "swh": "swh", "swhb": "swhb", "bsh": "bsh",
+              "bshb": "bshb", "vbeh": "vbeh", "vr1": "vr1", "x": "x"}
 
 
 class HeadroomError(ValueError):
@@ -23,9 +25,8 @@ class HeadroomError(ValueError):
 @dataclass(frozen=True)
 class Device:
     name: str
-    drain: str
+    diffusion: frozenset    # the two diffusion nets, in no order
     gate: str
-    source: str
     model: str
 
 
@@ -83,8 +84,18 @@ def pmos_devices(body):
         if len(words) < 6 or not models:
             continue
         drain, gate, source = (word.lower() for word in words[1:4])
-        devices.append(Device(words[0].lower(), drain, gate, source, models[0].lower()))
+        devices.append(Device(words[0].lower(), frozenset((drain, source)), gate, models[0].lower()))
     return devices
+
+
+def instance_nets(ports):
+    """The bench's net on each port of the front end, by port name."""
+    ports = [port.lower() for port in ports]
+    unknown = [port for port in ports if port not in BENCH_NETS]
+    missing = [port for port in BENCH_NETS if port not in ports]
+    if unknown or missing or len(set(ports)) != len(ports):
+        raise HeadroomError(f"front-end ports do not match: unknown {unknown}, missing {missing}")
+    return [BENCH_NETS[port] for port in ports]
 
 
 # ----------------------------------------------------------------------------
@@ -92,25 +103,30 @@ def pmos_devices(body):
 # ----------------------------------------------------------------------------
 
 def current_sources(devices, units=UNITS):
-    """Every PMOS fed from VG (units) or VCASP (cascodes), each checked for orientation.
+    """Every PMOS fed from VG (units) or VCASP (cascodes), matched by its pair of diffusion nets.
 
-    Units 1 to `units` (drain PCk) and their cascodes (PCk to PDk) must all be
-    there. Other sources from VG, such as the cascode bias and the dumper
-    keep-alive, are judged too. The VCASP diode is not a current source.
+    An extractor may name either diffusion the source, so the pair is taken in
+    no order and the device is oriented later by its solved voltages. Units 1
+    to `units` ({VDD, PCk}) and their cascodes ({PCk, PDk}) must all be there.
+    Other sources from VG, such as the cascode bias and the dumper keep-alive,
+    are judged too. The VCASP diode is not a current source.
     """
     sources = []
     for device in devices:
-        unit = re.fullmatch(r"pc(\d+)", device.drain)
+        nets = device.diffusion
         if device.gate == "vg":
-            if device.source != "vdd":
-                raise HeadroomError(f"mirror unit {device.name} has drain {device.drain} and source {device.source}")
+            if "vdd" not in nets or len(nets) != 2:
+                raise HeadroomError(f"mirror unit {device.name} has diffusion nets {sorted(nets)}")
+            (other,) = nets - {"vdd"}
+            unit = re.fullmatch(r"pc(\d+)", other)
             sources.append(Source(device, "unit", int(unit.group(1)) if unit else 0))
-        elif device.gate == "vcasp" and device.drain != "vcasp":
-            cascode = re.fullmatch(r"pd(\d+)", device.drain)
-            source_net = re.fullmatch(r"pc(\d+)", device.source)
-            if not (cascode and source_net and source_net.group(1) == cascode.group(1)):
-                raise HeadroomError(f"cascode {device.name} has drain {device.drain} and source {device.source}")
-            sources.append(Source(device, "cascode", int(cascode.group(1))))
+        elif device.gate == "vcasp" and "vcasp" not in nets:
+            indices = {re.fullmatch(r"p([cd])(\d+)", net) for net in nets}
+            kinds = {(match.group(1), match.group(2)) for match in indices if match}
+            numbers = {number for _, number in kinds}
+            if {kind for kind, _ in kinds} != {"c", "d"} or len(numbers) != 1:
+                raise HeadroomError(f"cascode {device.name} has diffusion nets {sorted(nets)}")
+            sources.append(Source(device, "cascode", int(numbers.pop())))
     for role, index in itertools.product(("unit", "cascode"), range(1, units + 1)):
         if not any(s.role == role and s.index == index for s in sources):
             raise HeadroomError(f"no {role} {index} found among the front end's PMOS devices")
@@ -122,10 +138,15 @@ def current_sources(devices, units=UNITS):
 # ----------------------------------------------------------------------------
 
 STATES = list(itertools.product((0, 1), repeat=3))    # swap, bs, chopper
+LOOP_LIMIT = 0.02                                      # V, well above A1's raw offset
+SETTLE_LIMIT = 0.002                                   # V of VG over the last 20 us
+RAMPS_US = (10, 13, 17)                                # one supply ramp an attempt
+STOP_US = 70
 
 
-def node(net, ports, top_nets):
-    return top_nets[ports.index(net)] if net in ports else f"xfe.{net}"
+def node(net, ports):
+    net = net.lower()
+    return BENCH_NETS[net] if net in [port.lower() for port in ports] else f"xfe.{net}"
 
 
 def probe(device):
@@ -133,26 +154,25 @@ def probe(device):
     return f"@n.xfe.{device.name}.n{device.model}[vdss]"
 
 
-def deck(header, includes, ports, sources):
+def deck(header, includes, ports, sources, states=STATES, ramp_us=RAMPS_US[0]):
     """One transient a state from a supply ramp, judged at its last point.
 
     A transient is used in place of an operating point because the OP of the
-    self-biased loops does not converge in every mismatch sample.
+    self-biased loops does not converge in every mismatch sample. Each state
+    starts from its own ramp, because a swap or BS edge with the chopper held
+    still can throw the I_P loop into a slow recovery. The deck prints each
+    diffusion net's voltage, each source's V_DSAT, the A1 input difference and
+    the last time point of the run.
     """
-    top_nets = ["vdd", "0", "vg", "swh", "swhb", "bsh", "bshb", "vbeh", "vr1", "x"]
-    saves = set()
-    lets = []
-    for number, s in enumerate(sources):
-        d = s.device
-        high, low = node(d.source, ports, top_nets), node(d.drain, ports, top_nets)
-        saves.update({f"v({high})", f"v({low})", probe(d)})
-        lets.append((number, d.name, f"v({high})-v({low})-{probe(d)}"))
+    nets = sorted({net for s in sources for net in s.device.diffusion})
+    probes = sorted({probe(s.device) for s in sources})
+    saves = [f"v({node(net, ports)})" for net in nets] + ["v(vr1)", "v(vbeh)", "v(vg)"] + probes
     lines = [
         "* headroom of the front-end current sources",
         f".include {header}",
         *(f".include {path}" for path in includes),
         ".param sw=0 bs=0 ch=1",
-        "Vdd   vdd  0 PWL(0 0 10u {vdd})",
+        f"Vdd   vdd  0 PWL(0 0 {ramp_us}u {{vdd}})",
         "Vswh  swh  0 {sw*vdd}",
         "Vswhb swhb 0 {(1-sw)*vdd}",
         "Vbsh  bsh  0 {bs*vdd}",
@@ -162,39 +182,83 @@ def deck(header, includes, ports, sources):
         "Vrst  rsth  0 {vdd}",
         "Vrstb rsthb 0 0",
         "xbias vdd 0 ib_a1 ib_a2 ib_int2 vref escat_bias",
-        f"xfe {' '.join(top_nets)} {FRONTEND}",
+        f"xfe {' '.join(instance_nets(ports))} {FRONTEND}",
         "xa1 vdd 0 vr1 vbeh vg ib_a1 ch chb escat_biasamp",
         "xint1 vdd 0 vbeh x out1 vref ib_a2 rsth rsthb escat_int1",
         "xmload ib_int2 ib_int2 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u",
         "* the npn stops the run near zero current early in the ramp without these",
         ".option method=gear reltol=1e-4 itl4=100 gmin=1e-10",
-        ".save " + " ".join(sorted(saves)),
+        ".save " + " ".join(saves),
         ".control",
     ]
-    for sw, bs, ch in STATES:
-        lines += [f"alterparam sw={sw}", f"alterparam bs={bs}", f"alterparam ch={ch}", "reset", "tran 1u 200u 0 2u"]
-        lines.append("let last = length(time) - 1")
-        for number, name, expression in lets:
-            lines.append(f"let margin{number} = ({expression})[last]")
-            lines.append(f'echo "margin {sw}{bs}{ch} {name} $&margin{number}"')
+    for sw, bs, ch in states:
+        state = f"{sw}{bs}{ch}"
+        lines += [f"alterparam sw={sw}", f"alterparam bs={bs}", f"alterparam ch={ch}", "reset",
+                  f"tran 1u {STOP_US}u 0 2u", "let last = length(time) - 1"]
+        lines.append(f"meas tran vg_early find v(vg) at={STOP_US - 20}u")
+        lines.append("let vg_late = v(vg)[last]")
+        lines.append("let stop_us = time[last]*1e6")
+        lines.append(f'echo "done {state} $&stop_us"')
+        lines += ["let vr1_last = v(vr1)[last]", "let vbeh_last = v(vbeh)[last]"]
+        lines.append(f'echo "loop {state} input $&vr1_last $&vbeh_last"')
+        lines.append(f'echo "settle {state} vg $&vg_early $&vg_late"')
+        for number, net in enumerate(nets):
+            lines.append(f"let v{number} = v({node(net, ports)})[last]")
+            lines.append(f'echo "node {state} {net} $&v{number}"')
+        for number, s in enumerate(sources):
+            lines.append(f"let s{number} = {probe(s.device)}[last]")
+            lines.append(f'echo "vdsat {state} {s.device.name} $&s{number}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_margins(log, sources):
-    found = {}
+def finished_states(log):
+    """States whose transient reached its stop time; a stopped run is tried again on another ramp."""
+    done = set()
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "margin":
+        if len(words) == 3 and words[0] == "done":
             try:
-                found[(words[1], words[2])] = float(words[3])
+                if float(words[2]) >= STOP_US * (1 - 1e-6):
+                    done.add(words[1])
             except ValueError:
-                raise HeadroomError(f"unreadable margin line: {line}") from None
-    expected = {(f"{sw}{bs}{ch}", s.device.name) for sw, bs, ch in STATES for s in sources}
-    missing = expected - set(found)
-    if missing:
-        raise HeadroomError(f"{len(missing)} margins were not printed, for example {sorted(missing)[0]}")
-    return found
+                pass
+    return done
+
+
+def parse_margins(log, sources):
+    """V_SD - V_DSAT of every source in every state, each oriented by its solved voltages.
+
+    A state whose A1 input difference is larger than LOOP_LIMIT has no
+    regulating I_P loop, and its margins would judge a front end that is off.
+    One whose VG still moves by more than SETTLE_LIMIT has not settled.
+    """
+    voltages, saturation, loop, settle = {}, {}, {}, {}
+    for line in log.splitlines():
+        words = line.split()
+        try:
+            if len(words) == 4 and words[0] in ("node", "vdsat"):
+                (voltages if words[0] == "node" else saturation)[(words[1], words[2])] = float(words[3])
+            elif len(words) == 5 and words[0] in ("loop", "settle"):
+                (loop if words[0] == "loop" else settle)[words[1]] = float(words[3]) - float(words[4])
+        except ValueError:
+            raise HeadroomError(f"unreadable line: {line}") from None
+    margins = {}
+    for sw, bs, ch in STATES:
+        state = f"{sw}{bs}{ch}"
+        if state not in loop or state not in settle:
+            raise HeadroomError(f"the A1 input or VG was not printed in state {state}")
+        if abs(loop[state]) > LOOP_LIMIT:
+            raise HeadroomError(f"the I_P loop does not regulate in state {state}: VR1 - VBEH is {1000 * loop[state]:.1f} mV")
+        if abs(settle[state]) > SETTLE_LIMIT:
+            raise HeadroomError(f"VG has not settled in state {state}: it moved {1000 * settle[state]:.1f} mV")
+        for s in sources:
+            keys = [(state, net) for net in sorted(s.device.diffusion)]
+            if any(key not in voltages for key in keys) or (state, s.device.name) not in saturation:
+                raise HeadroomError(f"values were not printed for {s.device.name} in state {state}")
+            high, low = sorted((voltages[key] for key in keys), reverse=True)
+            margins[(state, s.device.name)] = high - low - saturation[(state, s.device.name)]
+    return margins
 
 
 def worst(margins):
@@ -217,20 +281,30 @@ def main():
     try:
         netlist = netlist_path.read_text()
         ports, body = subckt_body(netlist, FRONTEND)
-        ports = [port.lower() for port in ports]
         sources = current_sources(pmos_devices(body))
         includes = [str(netlist_path)]
         for cell in SUPPORT_CELLS:
             if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.IGNORECASE | re.MULTILINE):
                 includes.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
-        (run_dir / "headroom.sp").write_text(deck(header, includes, ports, sources))
-        result = subprocess.run(
-            ["ngspice", "-b", "headroom.sp"], cwd=run_dir, capture_output=True, text=True, timeout=600
-        )
-        (run_dir / "headroom.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"error|aborted|no convergence", result.stdout + result.stderr, re.I):
-            raise HeadroomError("ngspice reported a failure, see headroom.log")
-        margins = parse_margins(result.stdout, sources)
+        logs, remaining = [], [f"{sw}{bs}{ch}" for sw, bs, ch in STATES]
+        for attempt, ramp in enumerate(RAMPS_US, start=1):
+            states = [tuple(int(bit) for bit in state) for state in remaining]
+            name = f"headroom_{attempt}"
+            (run_dir / f"{name}.sp").write_text(deck(header, includes, ports, sources, states, ramp))
+            result = subprocess.run(
+                ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, timeout=900
+            )
+            output = result.stdout + result.stderr
+            (run_dir / f"{name}.log").write_text(output)
+            finished = finished_states(output)
+            logs.append("\n".join(line for line in output.splitlines() if line.split()[1:2] and line.split()[1] in finished))
+            remaining = [state for state in remaining if state not in finished]
+            if not remaining:
+                break
+        print(f"attempts = {attempt}")
+        if remaining:
+            raise HeadroomError(f"states {remaining} stopped in ngspice on every ramp, see headroom_*.log")
+        margins = parse_margins("\n".join(logs), sources)
         value, (state, device) = worst(margins)
     except (OSError, HeadroomError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -11,10 +11,10 @@ from escat.linearizer import Coefficients
 
 PERIOD = 10e-6
 VDDD = 1.2
-LINEAR = Coefficients(a=1, b=6, m=4, alpha=16.0, poly=(-50.0, 100.0))
+LINEAR = Coefficients(a=0, b=6, m=4.5, alpha=16.0, poly=(-50.0, 100.0))
 
 
-def synthetic_wave(bits, release=22e-6, first_edge=5e-6, drop=(0.05, 0.05), x=(0.7, 0.7), steps=20):
+def synthetic_wave(bits, release=22e-6, first_edge=5e-6, drop=(0.05, 0.05), vbeh=(0.7, 0.7), x=(0.72, 0.72), steps=20):
     """CLK from first_edge, RST_N rising at release, BS settling 40 ns after each strobe edge."""
     edges_before = int(np.ceil((release - first_edge) / PERIOD))
     stop = first_edge + (edges_before + len(bits) + 1) * PERIOD
@@ -29,10 +29,12 @@ def synthetic_wave(bits, release=22e-6, first_edge=5e-6, drop=(0.05, 0.05), x=(0
     half = np.where(swap > 0, 1, 0)
     wave = {
         "time": time, "clk": clk, "rst_n": rst_n, "swap": swap, "bs": bs,
-        "ta": 0.75 + drop[0] * (1 - half), "ba": np.full_like(time, 0.75),
-        "tb": 0.76 + drop[1] * half, "bb": np.full_like(time, 0.76),
+        # group A is low while SWAP is low, so V_BEH is BB then, and BA once swapped
+        "ba": np.where(half, vbeh[1], vbeh[1] - 0.05), "bb": np.where(half, vbeh[0] - 0.05, vbeh[0]),
         "x": np.where(half, x[1], x[0]), "out1": 1.65 + 0.3 * np.sin(time * 1e5), "vref": np.full_like(time, 1.65),
     }
+    wave["ta"] = wave["ba"] + drop[0] * (1 - half)
+    wave["tb"] = wave["bb"] + drop[1] * half
     return wave
 
 
@@ -61,20 +63,39 @@ def test_bits_in_reverse_order():
 
 
 def test_operating_point_ratio():
-    # X = 0.7/0.05 = 14 in both halves gives mu = (6 - 3.5)/5
+    # X = 0.7/0.05 = 14 in both halves gives mu = 1 - 14/27
     wave = synthetic_wave([0, 1] * 64)
     edges = convert_post.conversion_edges(wave)
-    assert convert_post.operating_point_mu(wave, edges, LINEAR) == pytest.approx(0.5, abs=1e-6)
+    assert convert_post.operating_point_mu(wave, edges, LINEAR) == pytest.approx(1 - 14 / 27, abs=1e-6)
+
+
+def test_operating_point_ignores_x():
+    # a kick or an offset on X must not move the reference
+    wave = synthetic_wave([0, 1] * 64, x=(0.5, 0.9))
+    edges = convert_post.conversion_edges(wave)
+    assert convert_post.operating_point_mu(wave, edges, LINEAR) == pytest.approx(1 - 14 / 27, abs=1e-6)
 
 
 def test_operating_point_takes_each_half_from_its_own_group():
     # group A low in the first half (drop 0.05), group B in the second (drop 0.1)
-    wave = synthetic_wave([0, 1] * 64, drop=(0.05, 0.1), x=(0.7, 0.7))
+    wave = synthetic_wave([0, 1] * 64, drop=(0.05, 0.1))
     edges = convert_post.conversion_edges(wave)
     expected = LINEAR.mu_from_x(0.7 / 0.075)
     assert convert_post.operating_point_mu(wave, edges, LINEAR) == pytest.approx(expected, abs=1e-3)
-    swapped = synthetic_wave([0, 1] * 64, drop=(0.1, 0.05), x=(0.7, 0.7))
+    swapped = synthetic_wave([0, 1] * 64, drop=(0.1, 0.05))
     assert convert_post.operating_point_mu(swapped, edges, LINEAR) == pytest.approx(expected, abs=1e-3)
+
+
+def test_operating_point_takes_v_beh_from_the_high_group():
+    # V_BEH 0.68 before the swap and 0.72 after; the low group sits 50 mV lower in each half
+    wave = synthetic_wave([0, 1] * 64, vbeh=(0.68, 0.72))
+    edges = convert_post.conversion_edges(wave)
+    expected = LINEAR.mu_from_x(0.70 / 0.05)
+    assert convert_post.operating_point_mu(wave, edges, LINEAR) == pytest.approx(expected, abs=1e-3)
+    reversed_wave = synthetic_wave([0, 1] * 64, vbeh=(0.72, 0.68))
+    assert convert_post.operating_point_mu(reversed_wave, edges, LINEAR) == pytest.approx(expected, abs=1e-3)
+    low_side = synthetic_wave([0, 1] * 64, vbeh=(0.65, 0.65))
+    assert convert_post.operating_point_mu(low_side, edges, LINEAR) == pytest.approx(LINEAR.mu_from_x(13.0), abs=1e-6)
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):

@@ -24,15 +24,22 @@ def test_known_front_end_gives_every_unit_and_cascode():
     units = sorted(s.index for s in sources if s.role == "unit")
     assert units == [0] + list(range(1, 15)) + [16]
     unit3 = next(s.device for s in sources if s.role == "unit" and s.index == 3)
-    assert (unit3.drain, unit3.gate, unit3.source) == ("pc3", "vg", "vdd")
+    assert (unit3.diffusion, unit3.gate) == (frozenset(("pc3", "vdd")), "vg")
     # the diode that makes VCASP and the NMOS switch are not current sources
     assert not any(s.device.name in ("xmp1", "xmn1") for s in sources)
     assert any(s.device.name == "xmu15" for s in sources)
 
 
+@pytest.mark.parametrize("name", ["frontend_swapped.spice", "frontend_cascode_swapped.spice"])
+def test_reversed_device_is_the_same_source(name):
+    _, known = sources_of("frontend_ok.spice")
+    _, reversed_sources = sources_of(name)
+    assert reversed_sources == known
+
+
 @pytest.mark.parametrize("name, message", [
-    ("frontend_swapped.spice", "mirror unit xmu3"),
-    ("frontend_cascode_swapped.spice", "cascode xmc9"),
+    ("frontend_unit_off_vdd.spice", "mirror unit xmu3"),
+    ("frontend_cascode_crossed.spice", "cascode xmc9"),
     ("frontend_missing.spice", "no unit 14"),
 ])
 def test_broken_front_end_fails(name, message):
@@ -43,6 +50,27 @@ def test_broken_front_end_fails(name, message):
 def test_missing_subcircuit_fails():
     with pytest.raises(headroom.HeadroomError, match="no subcircuit"):
         headroom.subckt_body("* empty\n", headroom.FRONTEND)
+
+
+def test_ports_are_mapped_by_name():
+    ports, sources = sources_of("frontend_ok.spice")
+    permuted, permuted_sources = sources_of("frontend_permuted.spice")
+    assert permuted_sources == sources
+
+    def instance(port_list):
+        line = next(l for l in headroom.deck("h", [], port_list, sources).splitlines() if l.startswith("xfe "))
+        return dict(zip((p.lower() for p in port_list), line.split()[1:-1]))
+
+    assert instance(permuted) == instance(ports)
+    assert instance(permuted)["vss"] == "0" and instance(permuted)["x"] == "x" and instance(permuted)["vg"] == "vg"
+    line = next(l for l in headroom.deck("h", [], permuted, sources).splitlines() if l.startswith("xfe "))
+    assert line.split()[1:4] == ["x", "vr1", "vbeh"]
+
+
+def test_renamed_port_fails():
+    ports, sources = sources_of("frontend_port_renamed.spice")
+    with pytest.raises(headroom.HeadroomError, match="vbe"):
+        headroom.deck("h", [], ports, sources)
 
 
 def test_worst_picks_the_least_in_both_orders():
@@ -58,19 +86,96 @@ def test_worst_of_nothing_fails():
 
 def test_deck_probes_each_source_in_every_state():
     ports, sources = sources_of("frontend_ok.spice")
-    text = headroom.deck("header.spice", ["cells.spice"], [p.lower() for p in ports], sources)
-    assert text.count("\ntran 1u 200u 0 2u\n") == 8
-    assert "(v(vdd)-v(xfe.pc1)-@n.xfe.xmu1.nsg13_hv_pmos[vdss])[last]" in text
-    assert "(v(xfe.pc1)-v(xfe.pd1)-@n.xfe.xmc1.nsg13_hv_pmos[vdss])[last]" in text
-    assert "@n.xfe.xmc1.nsg13_hv_pmos[vdss]" in text.split(".save")[1].splitlines()[0]
+    text = headroom.deck("header.spice", ["cells.spice"], ports, sources, ramp_us=13)
+    assert text.count("\ntran 1u 70u 0 2u\n") == 8
+    assert "PWL(0 0 13u {vdd})" in text
+    assert 'echo "node 000 pc1 $&' in text and 'echo "node 111 pd14 $&' in text
+    assert "@n.xfe.xmc1.nsg13_hv_pmos[vdss][last]" in text
+    saved = text.split(".save")[1].splitlines()[0]
+    assert "v(xfe.pc1)" in saved and "v(vdd)" in saved and "@n.xfe.xmc1.nsg13_hv_pmos[vdss]" in saved
+    one = headroom.deck("header.spice", ["cells.spice"], ports, sources, [(1, 0, 1)])
+    assert one.count("\ntran ") == 1 and "alterparam sw=1" in one and 'echo "done 101 ' in one
+
+
+def test_finished_states_are_those_that_reached_the_stop():
+    log = "done 000 70\ndone 001 64.6\ndone 010 69.99999999\ndone 011 $&stop_us\n"
+    assert headroom.finished_states(log) == {"000", "010"}
+
+
+def log_of(sources, vdd=2.5, unit_drain=2.0, cascode_drain=1.2, vdsat=0.15, loop=(0.752, 0.7515), vg=(1.4, 1.4)):
+    """A log with every unit drain at unit_drain and every cascode drain at cascode_drain."""
+    lines = []
+    for sw, bs, ch in headroom.STATES:
+        state = f"{sw}{bs}{ch}"
+        lines += [f"done {state} 70", f"loop {state} input {loop[0]} {loop[1]}", f"settle {state} vg {vg[0]} {vg[1]}"]
+        nets = sorted({net for s in sources for net in s.device.diffusion})
+        for net in nets:
+            value = vdd if net == "vdd" else unit_drain if net.startswith("pc") or net == "nb" else cascode_drain
+            lines.append(f"node {state} {net} {value}")
+        lines += [f"vdsat {state} {s.device.name} {vdsat}" for s in sources]
+    return "\n".join(lines)
+
+
+def test_margins_have_a_known_value():
+    _, sources = sources_of("frontend_ok.spice")
+    margins = headroom.parse_margins(log_of(sources), sources)
+    assert len(margins) == 8 * 31
+    assert margins[("000", "xmu3")] == pytest.approx(2.5 - 2.0 - 0.15)
+    assert margins[("111", "xmc3")] == pytest.approx(2.0 - 1.2 - 0.15)
+    assert headroom.worst(margins)[0] == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("name, device", [("frontend_swapped.spice", "xmu3"), ("frontend_cascode_swapped.spice", "xmc9")])
+def test_reversed_device_gives_the_same_margin(name, device):
+    _, known = sources_of("frontend_ok.spice")
+    _, reversed_sources = sources_of(name)
+    log = log_of(known, unit_drain=1.9, cascode_drain=1.4, vdsat=0.2)
+    expected = headroom.parse_margins(log, known)
+    found = headroom.parse_margins(log, reversed_sources)
+    assert found[("010", device)] == pytest.approx(expected[("010", device)])
+    assert found[("010", device)] > 0
+    assert found == pytest.approx(expected)
 
 
 def test_margins_are_parsed_and_checked():
     _, sources = sources_of("frontend_ok.spice")
-    lines = [f"margin {sw}{bs}{ch} {s.device.name} 0.25" for sw, bs, ch in headroom.STATES for s in sources]
-    margins = headroom.parse_margins("\n".join(lines), sources)
-    assert len(margins) == 8 * 31
+    lines = log_of(sources).splitlines()
     with pytest.raises(headroom.HeadroomError, match="not printed"):
         headroom.parse_margins("\n".join(lines[:-1]), sources)
+    with pytest.raises(headroom.HeadroomError, match="not printed"):
+        headroom.parse_margins("\n".join(line for line in lines if " pd9 " not in line), sources)
     with pytest.raises(headroom.HeadroomError, match="unreadable"):
-        headroom.parse_margins("\n".join(lines[:-1] + [lines[-1].replace("0.25", "$&margin27")]), sources)
+        headroom.parse_margins("\n".join(lines[:-1] + [lines[-1].replace("0.15", "$&s30")]), sources)
+
+
+@pytest.mark.parametrize("loop", [(0.62, 0.55), (0.55, 0.62)])
+def test_a_loop_that_does_not_regulate_fails(loop):
+    _, sources = sources_of("frontend_ok.spice")
+    with pytest.raises(headroom.HeadroomError, match="does not regulate"):
+        headroom.parse_margins(log_of(sources, loop=loop), sources)
+    assert headroom.parse_margins(log_of(sources, loop=(loop[0], loop[0] + 0.015)), sources)
+
+
+def test_a_loop_that_has_not_settled_fails():
+    _, sources = sources_of("frontend_ok.spice")
+    with pytest.raises(headroom.HeadroomError, match="not settled"):
+        headroom.parse_margins(log_of(sources, vg=(1.47, 1.93)), sources)
+    with pytest.raises(headroom.HeadroomError, match="not settled"):
+        headroom.parse_margins(log_of(sources, vg=(1.93, 1.47)), sources)
+
+
+def test_main_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert headroom.main() == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_netlist_without_the_front_end(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt escat_bias VDD VSS\n.ends escat_bias\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert headroom.main() == 1
+    assert "no subcircuit escat_frontend" in capsys.readouterr().err
