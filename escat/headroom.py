@@ -137,11 +137,13 @@ def current_sources(devices, units=UNITS):
 # Operating points
 # ----------------------------------------------------------------------------
 
-STATES = list(itertools.product((0, 1), repeat=3))    # swap, bs, chopper
+STATES = [(0, 0, 0), (0, 0, 1), (0, 1, 1), (0, 1, 0),
+          (1, 1, 0), (1, 1, 1), (1, 0, 1), (1, 0, 0)]    # swap, bs, chopper in Gray order
 LOOP_LIMIT = 0.02                                      # V, well above A1's raw offset
-SETTLE_LIMIT = 0.002                                   # V of VG over the last 20 us
+SETTLE_LIMIT = 0.002                                   # V of VG over the last 10 us of a state
 RAMPS_US = (10, 13, 17)                                # one supply ramp an attempt
-STOP_US = 70
+FIRST_US = 50                                          # ramp and start-up in the first state
+HOLD_US = 25                                           # each later state
 
 
 def node(net, ports):
@@ -154,31 +156,44 @@ def probe(device):
     return f"@n.xfe.{device.name}.n{device.model}[vdss]"
 
 
-def deck(header, includes, ports, sources, states=STATES, ramp_us=RAMPS_US[0]):
-    """One transient a state from a supply ramp, judged at its last point.
+def state_ends_us():
+    return [FIRST_US + HOLD_US * k for k in range(len(STATES))]
+
+
+def control_source(name, net, bit, inverted=False):
+    """A PWL control that steps through the states, with 100 ns edges."""
+    level = lambda state: (1 - state[bit]) if inverted else state[bit]
+    points = [f"0 {{{level(STATES[0])}*vdd}}"]
+    for previous, state, start in zip(STATES, STATES[1:], state_ends_us()):
+        if level(state) != level(previous):
+            points.append(f"{start}u {{{level(previous)}*vdd}} {start + 0.1:g}u {{{level(state)}*vdd}}")
+    return f"{name} {net} 0 PWL({' '.join(points)})"
+
+
+def deck(header, includes, ports, sources, ramp_us=RAMPS_US[0]):
+    """One transient from a supply ramp through every swap, BS and chopper state.
 
     A transient is used in place of an operating point because the OP of the
-    self-biased loops does not converge in every mismatch sample. Each state
-    starts from its own ramp, because a swap or BS edge with the chopper held
-    still can throw the I_P loop into a slow recovery. The deck prints each
-    diffusion net's voltage, each source's V_DSAT, the A1 input difference and
-    the last time point of the run.
+    self-biased loops does not converge in every mismatch sample. Each state is
+    judged at its last point, where the deck prints each diffusion net's
+    voltage, each source's V_DSAT, the A1 input difference, VG 10 us earlier,
+    and the time that the run reached.
     """
     nets = sorted({net for s in sources for net in s.device.diffusion})
     probes = sorted({probe(s.device) for s in sources})
     saves = [f"v({node(net, ports)})" for net in nets] + ["v(vr1)", "v(vbeh)", "v(vg)"] + probes
+    stop = state_ends_us()[-1]
     lines = [
         "* headroom of the front-end current sources",
         f".include {header}",
         *(f".include {path}" for path in includes),
-        ".param sw=0 bs=0 ch=1",
         f"Vdd   vdd  0 PWL(0 0 {ramp_us}u {{vdd}})",
-        "Vswh  swh  0 {sw*vdd}",
-        "Vswhb swhb 0 {(1-sw)*vdd}",
-        "Vbsh  bsh  0 {bs*vdd}",
-        "Vbshb bshb 0 {(1-bs)*vdd}",
-        "Vch   ch   0 {ch*vdd}",
-        "Vchb  chb  0 {(1-ch)*vdd}",
+        control_source("Vswh ", "swh ", 0),
+        control_source("Vswhb", "swhb", 0, inverted=True),
+        control_source("Vbsh ", "bsh ", 1),
+        control_source("Vbshb", "bshb", 1, inverted=True),
+        control_source("Vch  ", "ch  ", 2),
+        control_source("Vchb ", "chb ", 2, inverted=True),
         "Vrst  rsth  0 {vdd}",
         "Vrstb rsthb 0 0",
         "xbias vdd 0 ib_a1 ib_a2 ib_int2 vref escat_bias",
@@ -190,40 +205,39 @@ def deck(header, includes, ports, sources, states=STATES, ramp_us=RAMPS_US[0]):
         ".option method=gear reltol=1e-4 itl4=100 gmin=1e-10",
         ".save " + " ".join(saves),
         ".control",
+        f"tran 1u {stop}u 0 2u",
+        "let stop_us = time[length(time) - 1]*1e6",
+        'echo "done $&stop_us"',
     ]
-    for sw, bs, ch in states:
-        state = f"{sw}{bs}{ch}"
-        lines += [f"alterparam sw={sw}", f"alterparam bs={bs}", f"alterparam ch={ch}", "reset",
-                  f"tran 1u {STOP_US}u 0 2u", "let last = length(time) - 1"]
-        lines.append(f"meas tran vg_early find v(vg) at={STOP_US - 20}u")
-        lines.append("let vg_late = v(vg)[last]")
-        lines.append("let stop_us = time[last]*1e6")
-        lines.append(f'echo "done {state} $&stop_us"')
-        lines += ["let vr1_last = v(vr1)[last]", "let vbeh_last = v(vbeh)[last]"]
-        lines.append(f'echo "loop {state} input $&vr1_last $&vbeh_last"')
-        lines.append(f'echo "settle {state} vg $&vg_early $&vg_late"')
+    for state, end in zip(STATES, state_ends_us()):
+        name = "".join(str(bit) for bit in state)
+        at = f"at={end - 0.5:g}u"
+        # names carry the state, because a failed measure keeps its old value
+        lines += [f"meas tran ge{name} find v(vg) at={end - 10.5:g}u", f"meas tran gl{name} find v(vg) {at}",
+                  f"meas tran r{name} find v(vr1) {at}", f"meas tran b{name} find v(vbeh) {at}",
+                  f'echo "loop {name} input $&r{name} $&b{name}"',
+                  f'echo "settle {name} vg $&ge{name} $&gl{name}"']
         for number, net in enumerate(nets):
-            lines.append(f"let v{number} = v({node(net, ports)})[last]")
-            lines.append(f'echo "node {state} {net} $&v{number}"')
+            lines += [f"meas tran v{number}s{name} find v({node(net, ports)}) {at}",
+                      f'echo "node {name} {net} $&v{number}s{name}"']
         for number, s in enumerate(sources):
-            lines.append(f"let s{number} = {probe(s.device)}[last]")
-            lines.append(f'echo "vdsat {state} {s.device.name} $&s{number}"')
+            lines += [f"meas tran d{number}s{name} find {probe(s.device)} {at}",
+                      f'echo "vdsat {name} {s.device.name} $&d{number}s{name}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def finished_states(log):
-    """States whose transient reached its stop time; a stopped run is tried again on another ramp."""
-    done = set()
+def finished(log):
+    """Whether the transient reached its stop time; a run that stopped is tried again on another ramp."""
+    stop = state_ends_us()[-1]
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "done":
+        if len(words) == 2 and words[0] == "done":
             try:
-                if float(words[2]) >= STOP_US * (1 - 1e-6):
-                    done.add(words[1])
+                return float(words[1]) >= stop * (1 - 1e-6)
             except ValueError:
-                pass
-    return done
+                return False
+    return False
 
 
 def parse_margins(log, sources):
@@ -286,25 +300,20 @@ def main():
         for cell in SUPPORT_CELLS:
             if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.IGNORECASE | re.MULTILINE):
                 includes.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
-        logs, remaining = [], [f"{sw}{bs}{ch}" for sw, bs, ch in STATES]
         for attempt, ramp in enumerate(RAMPS_US, start=1):
-            states = [tuple(int(bit) for bit in state) for state in remaining]
             name = f"headroom_{attempt}"
-            (run_dir / f"{name}.sp").write_text(deck(header, includes, ports, sources, states, ramp))
+            (run_dir / f"{name}.sp").write_text(deck(header, includes, ports, sources, ramp))
             result = subprocess.run(
-                ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, timeout=900
+                ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True, timeout=600
             )
             output = result.stdout + result.stderr
             (run_dir / f"{name}.log").write_text(output)
-            finished = finished_states(output)
-            logs.append("\n".join(line for line in output.splitlines() if line.split()[1:2] and line.split()[1] in finished))
-            remaining = [state for state in remaining if state not in finished]
-            if not remaining:
+            if finished(output):
                 break
         print(f"attempts = {attempt}")
-        if remaining:
-            raise HeadroomError(f"states {remaining} stopped in ngspice on every ramp, see headroom_*.log")
-        margins = parse_margins("\n".join(logs), sources)
+        if not finished(output):
+            raise HeadroomError("the transient stopped in ngspice on every ramp, see headroom_*.log")
+        margins = parse_margins(output, sources)
         value, (state, device) = worst(margins)
     except (OSError, HeadroomError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

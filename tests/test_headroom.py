@@ -2,6 +2,7 @@
 # test_headroom.py  Current-source search and margin selection
 # ============================================================================
 
+import itertools
 from pathlib import Path
 
 import pytest
@@ -87,27 +88,38 @@ def test_worst_of_nothing_fails():
 def test_deck_probes_each_source_in_every_state():
     ports, sources = sources_of("frontend_ok.spice")
     text = headroom.deck("header.spice", ["cells.spice"], ports, sources, ramp_us=13)
-    assert text.count("\ntran 1u 70u 0 2u\n") == 8
+    assert text.count("\ntran ") == 1 and "\ntran 1u 225u 0 2u\n" in text
     assert "PWL(0 0 13u {vdd})" in text
-    assert 'echo "node 000 pc1 $&' in text and 'echo "node 111 pd14 $&' in text
-    assert "@n.xfe.xmc1.nsg13_hv_pmos[vdss][last]" in text
+    assert 'echo "node 000 pc1 $&' in text and 'echo "node 100 pd14 $&' in text
+    assert "find @n.xfe.xmc1.nsg13_hv_pmos[vdss] at=49.5u" in text
+    assert "find v(vg) at=214.5u" in text
     saved = text.split(".save")[1].splitlines()[0]
     assert "v(xfe.pc1)" in saved and "v(vdd)" in saved and "@n.xfe.xmc1.nsg13_hv_pmos[vdss]" in saved
-    one = headroom.deck("header.spice", ["cells.spice"], ports, sources, [(1, 0, 1)])
-    assert one.count("\ntran ") == 1 and "alterparam sw=1" in one and 'echo "done 101 ' in one
 
 
-def test_finished_states_are_those_that_reached_the_stop():
-    log = "done 000 70\ndone 001 64.6\ndone 010 69.99999999\ndone 011 $&stop_us\n"
-    assert headroom.finished_states(log) == {"000", "010"}
+def test_states_step_one_control_at_a_time():
+    assert sorted(headroom.STATES) == sorted(itertools.product((0, 1), repeat=3))
+    for before, after in zip(headroom.STATES, headroom.STATES[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
+    swap = headroom.control_source("Vswh", "swh", 0)
+    assert swap == "Vswh swh 0 PWL(0 {0*vdd} 125u {0*vdd} 125.1u {1*vdd})"
+    chopper_bar = headroom.control_source("Vchb", "chb", 2, inverted=True)
+    assert chopper_bar.startswith("Vchb chb 0 PWL(0 {1*vdd} 50u {1*vdd} 50.1u {0*vdd} 100u {0*vdd} 100.1u {1*vdd}")
+
+
+def test_a_run_is_finished_only_at_its_stop():
+    assert headroom.finished("...\ndone 225\n")
+    assert not headroom.finished("done 64.6\n")
+    assert not headroom.finished("done $&stop_us\n")
+    assert not headroom.finished("no such line\n")
 
 
 def log_of(sources, vdd=2.5, unit_drain=2.0, cascode_drain=1.2, vdsat=0.15, loop=(0.752, 0.7515), vg=(1.4, 1.4)):
     """A log with every unit drain at unit_drain and every cascode drain at cascode_drain."""
-    lines = []
+    lines = ["done 225"]
     for sw, bs, ch in headroom.STATES:
         state = f"{sw}{bs}{ch}"
-        lines += [f"done {state} 70", f"loop {state} input {loop[0]} {loop[1]}", f"settle {state} vg {vg[0]} {vg[1]}"]
+        lines += [f"loop {state} input {loop[0]} {loop[1]}", f"settle {state} vg {vg[0]} {vg[1]}"]
         nets = sorted({net for s in sources for net in s.device.diffusion})
         for net in nets:
             value = vdd if net == "vdd" else unit_drain if net.startswith("pc") or net == "nb" else cascode_drain
