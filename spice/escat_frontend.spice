@@ -153,20 +153,4 @@ XMSP2  SU    NB    SUP   VDD sg13_hv_pmos w=0.3u l=60u as=0.12p ad=0.12p ps=1.4u
 XMSN   SU    NB    VSS   VSS sg13_hv_nmos w=8u l=10u as=3.20p ad=3.20p ps=16.8u pd=16.8u  $ 4 x MNB, overrides the pull-up
 XMSK   VG    SU    VSS   VSS sg13_hv_nmos w=0.5u l=2u as=0.20p ad=0.20p ps=1.8u pd=1.8u  $ outpulls the A1 output stage
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWVG    VG    VSS   30f
-CWVCASP VCASP VSS   20f
-CWTA    TA    VSS   8f
-CWTB    TB    VSS   8f
-CWBA    BA    VSS   8f
-CWBB    BB    VSS   8f
-CWVR1   VR1   VSS   10f
-CWVBEH  VBEH  VSS   15f
-CWX     X     VSS   20f
-CWDUMP  DUMP  VSS   5f
-CWNB    NB    VSS   5f
-CWSU    SU    VSS   3f
-
 .ends escat_frontend
