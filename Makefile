@@ -37,5 +37,37 @@ $(SETUP):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 	mkdir -p build && touch $@
 
+# ----------------------------------------------------------------------------
+# Front-end core layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+CORE_GDS       := build/layout/escat_frontend.gds
+CORE_EXTRACTED := build/layout/escat_frontend.extracted.spice
+
+.PHONY: layout extract layout-picture
+
+layout:
+	$(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS)
+
+# The core's configuration names the netlist made here, and signoff extract
+# copies that in place of Magic's. Magic's own comes from a copy without it.
+extract: layout
+	sed '/^extracted/d' signoff/escat_core.toml > build/layout/escat_core_magic.toml
+	$(SIGNOFF) extract build/layout/escat_core_magic.toml escat_frontend
+	$(PYTHON) layout/selft_off.py build/extracted/escat_frontend.spice $(CORE_EXTRACTED)
+
+layout-picture:
+	$(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS) --png doc/escat_frontend_layout.png
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+crossings:
+	$(PYTHON) scripts/crossings.py
+
 clean:
 	rm -rf build

@@ -26,13 +26,16 @@ XR4   NR3  VSS  VSS  rppd  w=1u  l=62u
 * Start-up
 * ----------------------------------------------------------------------------
 
-* S is a latch node that CS pulls high on the supply ramp and MS3 clears once the core conducts, so no leg carries current after start-up.
-XCS   VDD  SU   cap_cmim  w=12u  l=12u  $ 0.2 pF, 0.5 nA on a 1 ms ramp against pA leakage
-XMS1  VGP  SU   VGN  VSS  sg13_hv_nmos  w=1u    l=1u   as=0.36p  ad=0.36p  ps=2.72u   pd=2.72u   $ kick, shorts both gates
-XMS3  SU   VGN  VSS  VSS  sg13_hv_nmos  w=16u   l=1u   as=5.76p  ad=5.76p  ps=32.72u  pd=32.72u  $ 5 x the core density, wins at the running VGN
-XMS2  SU   QU   VDD  VDD  sg13_hv_pmos  w=0.5u  l=40u  as=0.18p  ad=0.18p  ps=1.72u   pd=1.72u   $ keeper, only has to beat leakage
-XMS4  QU   SU   VDD  VDD  sg13_hv_pmos  w=1u    l=1u   as=0.36p  ad=0.36p  ps=2.72u   pd=2.72u
-XMS5  QU   SU   VSS  VSS  sg13_hv_nmos  w=1u    l=1u   as=0.36p  ad=0.36p  ps=2.72u   pd=2.72u
+* The pull-up pair lifts SU whenever the supply is up and VGN is low, and MS1
+* then joins both gates, so the core starts on any ramp and after any dip.
+* Once VGN runs, MS3 holds SU within 12 mV of VSS, and the pair's 35 to
+* 130 nA, cut by the running VGN on its gates, flows through it. A stack with
+* its gates on VSS needed four 100 um devices for the same current, and
+* charging their channels held the start at slow_cold until after a 10 us ramp.
+XMSP1 SP1  VGN  VDD  VDD  sg13_hv_pmos  w=0.3u  l=100u  as=0.11p  ad=0.11p  ps=1.32u   pd=1.32u   $ tens of nA while running
+XMSP2 SU   VGN  SP1  VDD  sg13_hv_pmos  w=0.3u  l=100u  as=0.11p  ad=0.11p  ps=1.32u   pd=1.32u
+XMS1  VGP  SU   VGN  VSS  sg13_hv_nmos  w=1u    l=1u    as=0.36p  ad=0.36p  ps=2.72u   pd=2.72u   $ kick, shorts both gates
+XMS3  SU   VGN  VSS  VSS  sg13_hv_nmos  w=4u    l=1u    as=1.44p  ad=1.44p  ps=8.72u   pd=8.72u   $ 1.5 x the core density, outpulls the pair once the core carries 15 % of its current
 
 * ----------------------------------------------------------------------------
 * Output mirrors
@@ -79,7 +82,6 @@ CwGN   VGN      VSS  10f
 CwGP   VGP      VSS  10f
 CwNR   NR       VSS  5f
 CwSU   SU       VSS  2f
-CwQU   QU       VSS  2f
 CwA1   IB_A1    VSS  20f
 CwA2   IB_A2    VSS  20f
 CwI2   IB_INT2  VSS  20f
