@@ -8,18 +8,19 @@ ESCAT bias amplifier open-loop gain in both chopper states
 VDD   VDD   0     {vdd}
 VCH   CH    0     {vdd*ch}
 VCHB  CHB   0     {vdd*(1-ch)}
+VRST  RSTH  0     {vdd}
+VRSTB RSTHB 0     0
 
 * ----------------------------------------------------------------------------
 * A1 driving the front end
 * ----------------------------------------------------------------------------
 * The inputs take their DC from the front end through 1 MH and their signal
-* through 1 F, so the loop is closed at DC only. The first integrator is
-* left out, because in reset its hold switch lets R2 draw V_BEH/R2 from the
-* high npn group, and the loop then has a stable state with the mirror off.
+* through 1 F, so the loop is closed at DC only. Both DAC switches are
+* closed, as the comparator holds them in reset.
 Xa1   VDD 0 INP INN VG IBA1 CH CHB               escat_biasamp
-Xfe   VDD 0 VG 0 VDD VDD 0 VBEH VR1 X            escat_frontend
+Xfe   VDD 0 VG 0 VDD VDD VDD VBEH VR1 X          escat_frontend
 Xbias VDD 0 IBA1 IBA2 IBI2 VREF                  escat_bias
-XMPB  IBA2 IBA2 VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ A2's bias diode
+Xint1 VDD 0 VBEH X OUT1 VREF IBA2 RSTH RSTHB     escat_int1
 XMLI  IBI2 IBI2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u
 
 LP    VR1   INP   1Meg

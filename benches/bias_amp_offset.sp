@@ -9,12 +9,13 @@ VCLK  CLKS  0     PULSE(0 {vddd} 5u 5n 5n 4.995u 10u)
 RCLK  CLKS  CLK   1k
 RRST  0     RST_N 1k
 RSWP  0     SWAP  1k
+* both DAC switches closed, as the comparator holds them in reset
 VBS   BSS   0     {vdd}
 RBS   BSS   BSH   1k
-RBSB  0     BSHB  1k
+RBSB  BSS   BSHB  1k
 
 * ----------------------------------------------------------------------------
-* Clock path, bias, front end and A1
+* Clock path, bias, front end, A1 and first integrator in reset
 * ----------------------------------------------------------------------------
 XLC   VDD VDDD 0 CLK   CLKI  CLKIB  escat_lshift_up
 XLR   VDD VDDD 0 RST_N RSTNI RSTNIB escat_lshift_up
@@ -23,15 +24,9 @@ XCT   VDD 0 CLKI CLKIB SWI SWIB RSTNI RSTNIB CH CHB CLKH SWH SWHB RSTH RSTHB esc
 Xbias VDD 0 IBA1 IBA2 IBI2 VREF                  escat_bias
 Xfe   VDD 0 VG SWH SWHB BSH BSHB VBEH VR1 X      escat_frontend
 Xa1   VDD 0 VR1 VBEH VG IBA1 CH CHB              escat_biasamp
-XMPB  IBA2 IBA2 VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ A2's bias diode
+Xint1 VDD 0 VBEH X OUT1 VREF IBA2 RSTH RSTHB     escat_int1
 XMLI  IBI2 IBI2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u
 CCLKH CLKH  0     20f
-CRST  RSTH  0     20f  $ reset switch gates
-CRSTB RSTHB 0     20f
-
-* The first integrator is replaced by its bias diode. In reset its hold
-* switch lets R2 draw V_BEH/R2 from the high npn group while the DAC runs
-* into the dumper, and the loop can then settle with the mirror off.
 
 * The supply is ramped, so every sample starts from the same state without a
 * search for the operating point. reltol is tightened because the figure is

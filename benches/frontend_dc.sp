@@ -11,14 +11,15 @@ VSWHB SWHB  0     {vdd*(1-swh)}
 VCH   CH    0     {vdd*ch}
 VCHB  CHB   0     {vdd*(1-ch)}
 VBSH  BSH   0     {vdd}
-VBSHB BSHB  0     0
+VBSHB BSHB  0     {vdd}
 VRST  RSTH  0     {vdd}
 VRSTB RSTHB 0     0
 
 * ----------------------------------------------------------------------------
 * Front end, A1, bias and first integrator in reset
 * ----------------------------------------------------------------------------
-* In reset A2 follows V_BEH onto X, as it does in the macro before a conversion.
+* In reset both DAC switches are closed and X rests on the dumper, as in the
+* macro before a conversion.
 Xfe   VDD 0 VG SWH SWHB BSH BSHB VBEH VR1 X      escat_frontend
 Xa1   VDD 0 VR1 VBEH VG IBA1 CH CHB              escat_biasamp
 Xbias VDD 0 IBA1 IBA2 IBI2 VREF                  escat_bias
@@ -29,6 +30,7 @@ XMLI  IBI2 IBI2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u
 
 * operating-point guesses for the kit's slow and cold models
 .nodeset v(VG)={vdd-1.15} v(xfe.VCASP)={vdd-1.6} v(xfe.NB)=0.8 v(xfe.SU)=0
+.nodeset v(OUT1)={vdd/2} v(xint1.xcore.ao)={vdd/2} v(xint1.xcore.inp)={vdd/2} v(xfe.DUMP)=0.72
 .nodeset v(xfe.TA)=0.72 v(xfe.BA)=0.68 v(xfe.TB)=1.0 v(xfe.BB)=0.72 v(X)=0.72
 
 .control

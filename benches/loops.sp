@@ -13,8 +13,6 @@ Vswh   swh    0  {vdd*swh}
 Vswhb  swhb   0  {vdd*(1-swh)}
 Vch    ch     0  {vdd*ch}
 Vchb   chb    0  {vdd*(1-ch)}
-Vrst   rsth   0  {vdd}
-Vrstb  rsthb  0  0
 Vrun   run    0  0
 Vrunb  runb   0  {vdd}
 
@@ -29,7 +27,8 @@ xa1v    vdd 0 vr1v vbehv aov ibv ch chb                escat_biasamp
 Vinjv   vgv aov dc 0 ac 1
 xfev    vdd 0 vgv swh swhb vdd 0 vbehv vr1v xv         escat_frontend
 xbiasv  vdd 0 ibv ib2v ibiv vrefv                      escat_bias
-xint1v  vdd 0 vbehv xv outv vrefv ib2v rsth rsthb      escat_int1
+xint1v  vdd 0 vbehv xv outv vrefv ib2v run runb        escat_int1
+Lholdv  outv xv 1G                                     $ A2 follows V_BEH onto X at DC, open at the loop frequencies
 xmliv   ibiv ibiv 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * current injection
@@ -38,7 +37,8 @@ Vinji   vgi aoi dc 0
 Iinji   0 vgi dc 0 ac 1
 xfei    vdd 0 vgi swh swhb vdd 0 vbehi vr1i xi         escat_frontend
 xbiasi  vdd 0 ibi ib2i ibii vrefi                      escat_bias
-xint1i  vdd 0 vbehi xi outi vrefi ib2i rsth rsthb      escat_int1
+xint1i  vdd 0 vbehi xi outi vrefi ib2i run runb        escat_int1
+Lholdi  outi xi 1G
 xmlii   ibii ibii 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * ----------------------------------------------------------------------------

@@ -16,26 +16,22 @@ Rrst   0       rst_n  1k
 Rswap  0       swap   1k
 
 * ----------------------------------------------------------------------------
-* Clock path, bias, front end and A1
+* Clock path, bias, front end, A1 and the first integrator in reset
 * ----------------------------------------------------------------------------
-* The first integrator is replaced by its bias diode and the DAC runs into the
-* dumper. In reset, int1 holds X on V_BEH, and the DAC and R2 difference then
-* flows into the high npn group and moves the R1a drop that is judged here.
+* Both DAC switches are closed, as the comparator holds them in reset.
 xlsclk  vdd vddd 0 clk   clku  clkub   escat_lshift_up
 xlsrst  vdd vddd 0 rst_n rstnu rstnub  escat_lshift_up
 xlsswap vdd vddd 0 swap  swu   swub    escat_lshift_up
 xctrl   vdd 0 clku clkub swu swub rstnu rstnub ch chb clkh swh swhb rsth rsthb escat_ctrl
 xbias   vdd 0 ib_a1 ib_a2 ib_int2 vref             escat_bias
-xfe     vdd 0 vg swh swhb vdd 0 vbeh vr1 x         escat_frontend
+xfe     vdd 0 vg swh swhb vdd vdd vbeh vr1 x       escat_frontend
 xa1     vdd 0 vr1 vbeh vg ib_a1 ch chb             escat_biasamp
-xmpb    ib_a2 ib_a2 vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u  $ A2's bias diode
+xint1   vdd 0 vbeh x out1 vref ib_a2 rsth rsthb    escat_int1
 
 * int2's bias diode, with the ammeter that reads the bias current
 Vib2    ib_int2 ib_load 0
 xmload  ib_load ib_load 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 Cclkh   clkh  0 20f  $ comparator strobe input and wire
-Crsth   rsth  0 20f  $ reset switch gates
-Crsthb  rsthb 0 20f
 
 * circuit temperature in degrees C, for the expected R1a drop
 Btemp   celsius 0  V=temper

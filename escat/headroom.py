@@ -174,7 +174,10 @@ def deck(header, includes, ports, sources, ramp_us=RAMPS_US[0]):
     """One transient from a supply ramp through every swap, BS and chopper state.
 
     A transient is used in place of an operating point because the OP of the
-    self-biased loops does not converge in every mismatch sample. Each state is
+    self-biased loops does not converge in every mismatch sample. int1 is held
+    in reset, where it does not hold X, so BS = 0 is taken with both DAC
+    switches closed as the comparator holds them in reset: the DAC units then
+    run into X resting on the dumper, within a few mV of V_BEH. Each state is
     judged at its last point, where the deck prints each diffusion net's
     voltage, each source's V_DSAT, the A1 input difference, VG 10 us earlier,
     and the time that the run reached.
@@ -190,7 +193,7 @@ def deck(header, includes, ports, sources, ramp_us=RAMPS_US[0]):
         f"Vdd   vdd  0 PWL(0 0 {ramp_us}u {{vdd}})",
         control_source("Vswh ", "swh ", 0),
         control_source("Vswhb", "swhb", 0, inverted=True),
-        control_source("Vbsh ", "bsh ", 1),
+        "Vbsh  bsh  0 {vdd}",
         control_source("Vbshb", "bshb", 1, inverted=True),
         control_source("Vch  ", "ch  ", 2),
         control_source("Vchb ", "chb ", 2, inverted=True),

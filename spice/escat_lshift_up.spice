@@ -17,6 +17,8 @@ XMNI  AB  A  VSS   VSS   sg13_hv_nmos  w=1u  l=1u  as=0.36p  ad=0.36p  ps=2.72u 
 
 * Each half pulls Z up through a 1:1 mirror of its input device until its own output inverter flips, which opens MN3 and turns on the weak keeper.
 * The other edge is a plain pull-down against a mirror that is already off, so neither edge fights a full PMOS.
+* The mirror halves keep short devices, because the mirror pull-up is slower than the direct pull-down and long devices
+* there put 180 ns of duty error on CH. Only the output inverters are long, which holds CH's duty error to 33 to 38 ns.
 
 * true half, Z1 follows A
 XMN11  X1  A   VSS  VSS  sg13_hv_nmos  w=2u    l=1u  as=0.72p  ad=0.72p  ps=4.72u  pd=4.72u
@@ -38,10 +40,30 @@ XMPK2  Z2  Y   VDD  VDD  sg13_hv_pmos  w=0.5u  l=8u    as=0.18p  ad=0.18p  ps=1.
 * Output inverters on VDD
 * ----------------------------------------------------------------------------
 
-XMPY   Y   Z2  VDD  VDD  sg13_hv_pmos  w=2u  l=1u  as=0.72p  ad=0.72p  ps=4.72u  pd=4.72u
-XMNY   Y   Z2  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  as=0.36p  ad=0.36p  ps=2.72u  pd=2.72u
-XMPYB  YB  Z1  VDD  VDD  sg13_hv_pmos  w=2u  l=1u  as=0.72p  ad=0.72p  ps=4.72u  pd=4.72u
-XMNYB  YB  Z1  VSS  VSS  sg13_hv_nmos  w=1u  l=1u  as=0.36p  ad=0.36p  ps=2.72u  pd=2.72u
+XMPY   Y   Z2  VDD  VDD  sg13_hv_pmos  w=2u  l=10u  as=0.72p  ad=0.72p  ps=4.72u  pd=4.72u
+XMNY   Y   Z2  VSS  VSS  sg13_hv_nmos  w=1u  l=20u  as=0.36p  ad=0.36p  ps=2.72u  pd=2.72u
+XMPYB  YB  Z1  VDD  VDD  sg13_hv_pmos  w=2u  l=10u  as=0.72p  ad=0.72p  ps=4.72u  pd=4.72u
+XMNYB  YB  Z1  VSS  VSS  sg13_hv_nmos  w=1u  l=20u  as=0.36p  ad=0.36p  ps=2.72u  pd=2.72u
+
+* ----------------------------------------------------------------------------
+* Antenna diodes
+* ----------------------------------------------------------------------------
+* Every switching net carries the kit's p+ antenna diode to its supply, which
+* has voltage limiting in ngspice where the kit's MOS model has none. It is
+* there to pull back Newton iterates tens of volts above the supply, which
+* stopped runs at clock edges; it did not remove every stop. The n+ diode to
+* VSS made ngspice crawl at 0 V from the start of the supply ramp and is left
+* out.
+
+XDAB         AB     VDDD dpantenna
+XDX1         X1     VDD  dpantenna
+XDX2         X2     VDD  dpantenna
+XDG1         G1     VDD  dpantenna
+XDG2         G2     VDD  dpantenna
+XDZ1         Z1     VDD  dpantenna
+XDZ2         Z2     VDD  dpantenna
+XDY          Y      VDD  dpantenna
+XDYB         YB     VDD  dpantenna
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -90,6 +90,7 @@ def test_deck_probes_each_source_in_every_state():
     text = headroom.deck("header.spice", ["cells.spice"], ports, sources, ramp_us=13)
     assert text.count("\ntran ") == 1 and "\ntran 1u 225u 0 2u\n" in text
     assert "PWL(0 0 13u {vdd})" in text
+    assert "Vbsh  bsh  0 {vdd}" in text
     assert 'echo "node 000 pc1 $&' in text and 'echo "node 100 pd14 $&' in text
     assert "find @n.xfe.xmc1.nsg13_hv_pmos[vdss] at=49.5u" in text
     assert "find v(vg) at=214.5u" in text

@@ -4,4 +4,6 @@ The headroom row of signoff/escat_core.toml on the extracted core at slow_cold, 
 
 The headroom bench holds int1 in reset, where the hold switch XMNH joins X to V_BEH. With BS = 1 the DAC units flow into DUMP, so R2 draws V_BEH/R2 from BB, the node of the high-branch npn group. Near zero current R2 takes all that the high branch gives, V_BEH falls below VR1, and A1 holds the mirror off. That state is stable until the start-up pulls VG down, and the loop then overshoots and returns to it. With A2's output driving X in reset in place of XMNH, the same state and sample settle at VR1 = V_BEH = 0.75 V in 10 CPU-s.
 
-In the macro the comparator's latch forces QB high in reset, which gives BS = 0, so the DAC feeds X and the state arises from the bench, which sets BS = 1 while int1 is held in reset. No fix is in place. Either the bench judges the BS = 1 states outside reset, or R2 must be kept from loading V_BEH whenever BS = 1 can meet reset.
+In the macro the comparator's latch forces QB high in reset, which gives BS = 0, so the DAC feeds X and the state arises from the bench, which sets BS = 1 while int1 is held in reset.
+
+The hold switch was removed. In reset escat_comp now closes both DAC switches of every unit, so X rests on the dumper and draws nothing from V_BEH, and the headroom bench takes BS = 0 in that state (doc/notes/int1-reset-release-glitch.md). The headroom command at slow_cold, two samples, then read 206.2 and 210.1 mV with every state regulating.
