@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/escat.toml
+CONFIGS := signoff/escat.toml signoff/escat_core.toml signoff/escat_crossed.toml
 SETUP   := build/.setup
 
 .PHONY: sim check test signoff fit setup clean
@@ -13,7 +14,7 @@ SETUP   := build/.setup
 # The two commands of the README
 # ----------------------------------------------------------------------------
 
-sim: $(SETUP)
+sim: $(SETUP) extract
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at temp=25
 
 check: test signoff
@@ -25,8 +26,9 @@ check: test signoff
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the step fails if any of them failed.
+signoff: $(SETUP) extract
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 fit: $(SETUP)
 	$(PYTHON) scripts/fit_linearizer.py
@@ -41,7 +43,7 @@ $(SETUP):
 # Front-end core layout
 # ----------------------------------------------------------------------------
 
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORE_GDS       := build/layout/escat_frontend.gds
 CORE_EXTRACTED := build/layout/escat_frontend.extracted.spice
 

@@ -28,14 +28,31 @@ Xint1 VDD 0 VBEH X OUT1 VREF IBA2 RSTH RSTHB     escat_int1
 XMLI  IBI2 IBI2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u
 CCLKH CLKH  0     20f
 
+* step limit through the start-up, set in the control section
+Vtick  tick 0  PWL(0 0 1u 0)
+Rtick  tick 0  1k
+
 * The supply is ramped, so every sample starts from the same state without a
 * search for the operating point. reltol is tightened because the figure is
-* a few microvolts on nodes near 0.7 V.
-.options method=gear reltol=1e-5
+* a few microvolts on nodes near 0.7 V. At reltol 1e-4 with a 0.2 us step
+* limit two samples at slow_cold read within 2.1 uV of reltol 1e-5 with a
+* 50 ns limit, in 210 CPU-s a sample against 400.
+.options method=gear reltol=1e-4
 
 .control
 save VR1 VBEH CH VDD
-tran 10n 210u 0 50n
+* Vtick gets a corner every 100 ns up to 30 us. Steps of 100 to 500 ns while
+* the bias and the I_P loop start stopped runs with "timestep too small".
+let corners = 300
+let index   = vector(2*corners)
+let point   = floor(index/2)
+let odd     = index - 2*point
+let level   = 1m*(point - 2*floor(point/2))
+let stamp   = point*100n
+let ticks   = (1 - odd)*stamp + odd*level
+alter @vtick[pwl] = ticks
+
+tran 10n 210u 0 200n
 
 * Ten whole cycles, from one rising CLK edge to the tenth after it
 let diff = v(VR1) - v(VBEH)

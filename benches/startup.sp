@@ -33,6 +33,10 @@ Vib2    ib_int2 ib_load 0
 xmload  ib_load ib_load 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 Cclkh   clkh  0 20f  $ comparator strobe input and wire
 
+* step limit through the start-up, set in the control section
+Vtick  tick 0  PWL(0 0 1u 0)
+Rtick  tick 0  1k
+
 * circuit temperature in degrees C, for the expected R1a drop
 Btemp   celsius 0  V=temper
 
@@ -55,6 +59,17 @@ Btemp   celsius 0  V=temper
 * gate below then prints nothing, which fails the row.
 .control
 save v(xfe.ta) v(xfe.ba) v(ch) v(vdd) v(celsius) i(Vib2)
+* Vtick gets a corner every 100 ns up to 30 us. Steps of 100 to 500 ns while
+* the bias and the I_P loop start stopped runs with "timestep too small".
+let corners = 300
+let index   = vector(2*corners)
+let point   = floor(index/2)
+let odd     = index - 2*point
+let level   = 1m*(point - 2*floor(point/2))
+let stamp   = point*100n
+let ticks   = (1 - odd)*stamp + odd*level
+alter @vtick[pwl] = ticks
+
 tran 50n 160u 0 250n
 
 * cycle averages of the drop across R1a, which carries I_PTAT, and of the bias current

@@ -312,7 +312,7 @@ def switch_row():
     tiles += [nmos_tile("bias_mnb", 2000, 10000, "VSS", "NB", "NB"),
               nmos_tile("bias_mnc", 2000, 10000, "VSS", "NB", "VCASP"),
               nmos_tile("start_msn", 8000, 10000, "VSS", "NB", "SU"),
-              nmos_tile("start_msk", 500, 2000, "VSS", "SU", "VG")]
+              nmos_tile("start_msk", 500, 20000, "VSS", "SU", "VG")]
     taps = 0
     for index, tile in enumerate(tiles):
         if index % 7 == 0:

@@ -39,9 +39,10 @@ SHOWN = re.compile(r"(_(ns|us|mv|ua|db|deg)$|^x_|^mu_)")
 
 # what was changed after a miss, by bench and crossing
 MENDED = {
-    ("bias_amp_ac", "fast_hot_wcs"):  "int1 replaced by its bias diode in the bench",
-    ("bias_amp_ac", "slow_cold_bcs"): "int1 replaced by its bias diode in the bench",
-    ("bias_amp_ac", "slow_cold_high"): "int1 replaced by its bias diode in the bench",
+    ("bias_amp_ac", "fast_hot_wcs"):   "int1's hold switch on V_BEH removed, X rests on the dumper in reset",
+    ("bias_amp_ac", "slow_cold_bcs"):  "int1's hold switch on V_BEH removed, X rests on the dumper in reset",
+    ("bias_amp_ac", "slow_cold_high"): "int1's hold switch on V_BEH removed, X rests on the dumper in reset",
+    ("startup", "slow_cold_high"):     "front-end start-up pull-down MSK lengthened to 20 um",
 }
 
 
@@ -139,10 +140,11 @@ def write_doc():
         "1 Results",
         "---------",
         "",
-        "Each block's shortest bench runs once on the schematic at four corners that",
+        "Each block's shortest bench runs once at four corners that",
         "the locked corners do not pair: the supply crossed against process and",
         "temperature, and the resistors, capacitors and npn at the corner opposite",
-        "the transistors. The table below lists every run of `make crossings`,",
+        "the transistors, on the schematics with the front end as extracted from",
+        "its layout. The table below lists every run of `make crossings`,",
         "failures included, with the figures that signoff printed. The limits are",
         "the specification's, and where it has no row the design holds μ within",
         "0.2 to 0.8 and the chopper duty error within 50 ns. CPU time includes",

@@ -151,6 +151,6 @@ XMPC   VCASP VCASP VDD   VDD sg13_hv_pmos w=1u l=25u as=0.40p ad=0.40p ps=2.8u p
 XMSP1  SUP   NB    VDD   VDD sg13_hv_pmos w=0.3u l=60u as=0.12p ad=0.12p ps=1.4u pd=1.4u  $ weak pull-up, about 0.1 uA
 XMSP2  SU    NB    SUP   VDD sg13_hv_pmos w=0.3u l=60u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMSN   SU    NB    VSS   VSS sg13_hv_nmos w=8u l=10u as=3.20p ad=3.20p ps=16.8u pd=16.8u  $ 4 x MNB, overrides the pull-up
-XMSK   VG    SU    VSS   VSS sg13_hv_nmos w=0.5u l=2u as=0.20p ad=0.20p ps=1.8u pd=1.8u  $ outpulls the A1 output stage
+XMSK   VG    SU    VSS   VSS sg13_hv_nmos w=0.5u l=20u as=0.20p ad=0.20p ps=1.8u pd=1.8u  $ 3.4 uA or more at SU = VDD still outpulls A1, weak enough not to kick the loop into a limit cycle
 
 .ends escat_frontend

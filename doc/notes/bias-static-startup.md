@@ -20,3 +20,5 @@ A zero means that both were within 5 % before the supply reached 95 %. The bias 
 Without any start-up the core needs none at fast_hot, where the start-up bench copy without it still reached its operating point by leakage (bias_ready_us of 50 µs at 2.5 V and 30 µs at 3.6 V). At tt, 2.5 V and at slow_cold at both supplies the bias stayed between 0.03 pA and 7 pA for the whole run and nothing was printed.
 
 The earlier capacitor start-up was run in the same deck before it was replaced, at slow_cold, 2.5 V and fast_hot, 3.6 V. It started in all four cases at both corners, so no failure of it was seen, and the change rests on the size of its kick against leakage, not on a failed run.
+
+The limit cycle at slow_cold, 3.6 V was traced to the front end's start-up and mended there (doc/notes/frontend-startup-limit-cycle.md).
