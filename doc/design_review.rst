@@ -52,8 +52,10 @@ and case 31 in the front end's own sweep over the three corners.
      - Shorting C1 at reset started int1 at V_BEH instead of VREF, adding about one count
        to a 128-cycle count, and the comparator had no reset.
      - serious
-     - In reset A2 follows V_BEH onto X, C1 is charged to VREF minus V_BEH, int2 is held at
-       VREF and the latch is cleared. Counting starts at the first CLK edge after RST_N rises.
+     - In reset C1 is charged to VREF minus X, int2 is held at VREF and the latch is cleared.
+       Counting starts at the first CLK edge after RST_N rises. A2 first followed V_BEH onto X,
+       which kicked OUT1 by 0.9 V at release. It now follows VREF on its own output while both
+       DAC switches rest X on the dumper (doc/notes/int1-reset-release-glitch.md).
      - convert from reset; model_agreement row (not built)
    * - 5
      - A ratioed up-shifter at ss, -40 °C, VDD = 3.6 V and VDDD = 1.08 V has 0.2 V of NMOS
