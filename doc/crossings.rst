@@ -4,13 +4,15 @@ ESCAT at the crossed corners
 1 Results
 ---------
 
-Each block's shortest bench runs once on the schematic at four corners that
+Each block's shortest bench runs once at four corners that
 the locked corners do not pair: the supply crossed against process and
 temperature, and the resistors, capacitors and npn at the corner opposite
-the transistors. The table below lists every run of `make crossings`,
-failures included. Limits are the specification's rows, or the project's
-design targets where no row exists (μ within 0.2 to 0.8, chopper duty
-error within 50 ns). CPU time includes signoff's own.
+the transistors, on the schematics with the front end as extracted from
+its layout. The table below lists every run of `make crossings`,
+failures included, with the figures that signoff printed. The limits are
+the specification's, and where it has no row the design holds μ within
+0.2 to 0.8 and the chopper duty error within 50 ns. CPU time includes
+signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -23,122 +25,122 @@ error within 50 ns). CPU time includes signoff's own.
    * - bias_amp_ac (A1)
      - slow_cold_high
      - dc_gain_db = 116.4
-     - pass (6 CPU-s)
-     - int1 replaced by its bias diode in the bench
+     - finished (11 CPU-s)
+     - int1's hold switch on V_BEH removed, X rests on the dumper in reset
    * - bias_amp_ac (A1)
      - fast_hot_low
      - dc_gain_db = 112.3
-     - pass (5 CPU-s)
+     - finished (12 CPU-s)
      - none
    * - bias_amp_ac (A1)
      - slow_cold_bcs
      - dc_gain_db = 117
-     - pass (5 CPU-s)
-     - int1 replaced by its bias diode in the bench
+     - finished (13 CPU-s)
+     - int1's hold switch on V_BEH removed, X rests on the dumper in reset
    * - bias_amp_ac (A1)
      - fast_hot_wcs
      - dc_gain_db = 111.3
-     - pass (5 CPU-s)
-     - int1 replaced by its bias diode in the bench
+     - finished (11 CPU-s)
+     - int1's hold switch on V_BEH removed, X rests on the dumper in reset
    * - frontend_dc (front end)
      - slow_cold_high
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (272 CPU-s)
+     - x_27c = 12.94, mu_27c = 0.5208, x_m40c = 19.02, x_125c = 7.684, mu_m40c = 0.2957, mu_125c = 0.7154
+     - finished (46 CPU-s)
      - none
    * - frontend_dc (front end)
      - fast_hot_low
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (282 CPU-s)
+     - x_27c = 12.77, mu_27c = 0.527, x_m40c = 18.85, x_125c = 7.517, mu_m40c = 0.3019, mu_125c = 0.7216
+     - finished (62 CPU-s)
      - none
    * - frontend_dc (front end)
      - slow_cold_bcs
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (540 CPU-s)
+     - x_27c = 12.77, mu_27c = 0.5269, x_m40c = 18.85, x_125c = 7.517, mu_m40c = 0.3018, mu_125c = 0.7216
+     - finished (60 CPU-s)
      - none
    * - frontend_dc (front end)
      - fast_hot_wcs
      - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (266 CPU-s)
+     - ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (287 CPU-s)
      - none
    * - loops (A1, int1 and int2 loops)
      - slow_cold_high
-     - (none)
-     - fail: ngspice ended by SIGTERM before it finished (336 CPU-s)
+     - frontend_pm_deg = 74.95, int1_pm_deg = 68.37, int2_pm_deg = 92.06
+     - finished (118 CPU-s)
      - none
    * - loops (A1, int1 and int2 loops)
      - fast_hot_low
-     - frontend_pm_deg = 70.16, int1_pm_deg = 71.4, int2_pm_deg = 90.96
-     - pass (87 CPU-s)
+     - frontend_pm_deg = 73.21, int1_pm_deg = 70.77, int2_pm_deg = 90.96
+     - finished (108 CPU-s)
      - none
    * - loops (A1, int1 and int2 loops)
      - slow_cold_bcs
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (546 CPU-s)
+     - frontend_pm_deg = 73.07, int1_pm_deg = 64.07, int2_pm_deg = 91.33
+     - finished (135 CPU-s)
      - none
    * - loops (A1, int1 and int2 loops)
      - fast_hot_wcs
-     - frontend_pm_deg = 70.96, int1_pm_deg = 75.14, int2_pm_deg = 91.81
-     - pass (63 CPU-s)
+     - frontend_pm_deg = 74.9, int1_pm_deg = 74.64, int2_pm_deg = 91.81
+     - finished (106 CPU-s)
      - none
    * - clock_path (comparator clock, shifters, control)
      - slow_cold_high
-     - (none)
-     - fail: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.22378e-06, timestep = 1.25e-20: trouble with node "d.xct.xdnca1.d1#internal", tran simulation(s) aborted (8 CPU-s)
+     - ch_high_ns = 5018, ch_low_ns = 4982, ch_duty_error_ns = 35.65, clk_to_clkh_ns = 92.64, ch_rise_ns = 27.96, ch_fall_ns = 23.07, rst_delay_ns = 137.9, swap_delay_ns = 93.66, swh_rise_ns = 26.87, rail_error_mv = 0.002789, dn_rise_ns = 29.86, dn_fall_ns = 95.7, dn_rail_error_mv = 0, shift_idd_ua = 0.001466, shift_iddd_ua = 6.481e-05, ctrl_idd_ua = 0.000919
+     - finished (41 CPU-s)
      - none
    * - clock_path (comparator clock, shifters, control)
      - fast_hot_low
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (10 CPU-s)
+     - ch_high_ns = 5023, ch_low_ns = 4977, ch_duty_error_ns = 45.18, clk_to_clkh_ns = 187.1, ch_rise_ns = 58.77, ch_fall_ns = 51.55, rst_delay_ns = 287.9, swap_delay_ns = 187.5, swh_rise_ns = 56.19, rail_error_mv = 0.006434, dn_rise_ns = 15.14, dn_fall_ns = 37.13, dn_rail_error_mv = 0, shift_idd_ua = 0.002087, shift_iddd_ua = 0.0002011, ctrl_idd_ua = 0.0008932
+     - finished (33 CPU-s)
      - none
    * - clock_path (comparator clock, shifters, control)
      - slow_cold_bcs
-     - ch_high_ns = 5138, ch_low_ns = 4862, ch_duty_error_ns = 275.4, clk_to_clkh_ns = 186.8, ch_rise_ns = 34.36, ch_fall_ns = 30.47, rst_delay_ns = 253, swap_delay_ns = 187.1, swh_rise_ns = 32.61, rail_error_mv = 0.003471, dn_rise_ns = 31.11, dn_fall_ns = 93.44, dn_rail_error_mv = 0, shift_idd_ua = 0.002992, shift_iddd_ua = 0.000183, ctrl_idd_ua = 0.001576
-     - fail: ch_duty_error_ns outside -50 to 50 (design target) (45 CPU-s)
+     - ch_high_ns = 5019, ch_low_ns = 4981, ch_duty_error_ns = 38.36, clk_to_clkh_ns = 135.6, ch_rise_ns = 34.15, ch_fall_ns = 30.2, rst_delay_ns = 201.7, swap_delay_ns = 136, swh_rise_ns = 32.49, rail_error_mv = 0, dn_rise_ns = 30.91, dn_fall_ns = 92.75, dn_rail_error_mv = 0, shift_idd_ua = 0.001159, shift_iddd_ua = 6.481e-05, ctrl_idd_ua = 0.0006334
+     - finished (38 CPU-s)
      - none
    * - clock_path (comparator clock, shifters, control)
      - fast_hot_wcs
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (11 CPU-s)
+     - ch_high_ns = 5017, ch_low_ns = 4983, ch_duty_error_ns = 34.73, clk_to_clkh_ns = 127.8, ch_rise_ns = 47.03, ch_fall_ns = 40.35, rst_delay_ns = 200.8, swap_delay_ns = 130.6, swh_rise_ns = 45.09, rail_error_mv = 0.00914, dn_rise_ns = 13.42, dn_fall_ns = 38.5, dn_rail_error_mv = 0, shift_idd_ua = 0.002663, shift_iddd_ua = 0.0002011, ctrl_idd_ua = 0.001539
+     - finished (38 CPU-s)
      - none
    * - startup (bias and I_P loop)
      - slow_cold_high
-     - (none)
-     - fail: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.96729e-06, timestep = 3.125e-19: trouble with xfe.xqa1:npn13g2_nx_vbic-instance q.xfe.xqa1.qnpn13g2, tran simulation(s) aborted (13 CPU-s)
-     - none
+     - bias_final_ua = 0.6832, ptat_final_mv = 39.7, ptat_ideal_mv = 39.8, bias_ready_us = 10, ptat_ready_us = 20
+     - finished (106 CPU-s)
+     - front-end start-up pull-down MSK lengthened to 20 um
    * - startup (bias and I_P loop)
      - fast_hot_low
-     - (none)
-     - fail: ngspice ended by SIGTERM before it finished (699 CPU-s)
+     - bias_final_ua = 1.261, ptat_final_mv = 69.51, ptat_ideal_mv = 67.97, bias_ready_us = 10, ptat_ready_us = 10
+     - finished (76 CPU-s)
      - none
    * - startup (bias and I_P loop)
      - slow_cold_bcs
-     - (none)
-     - fail: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.27513e-06, timestep = 3.125e-19: trouble with xfe.xqa1:npn13g2_nx_vbic-instance q.xfe.xqa1.qnpn13g2, tran simulation(s) aborted (7 CPU-s)
+     - bias_final_ua = 0.8778, ptat_final_mv = 39.6, ptat_ideal_mv = 39.8, bias_ready_us = 10, ptat_ready_us = 10
+     - finished (108 CPU-s)
      - none
    * - startup (bias and I_P loop)
      - fast_hot_wcs
-     - (none)
-     - fail: ngspice ended by SIGTERM before it finished (676 CPU-s)
+     - bias_final_ua = 0.9922, ptat_final_mv = 69.59, ptat_ideal_mv = 67.97, bias_ready_us = 10, ptat_ready_us = 0
+     - finished (84 CPU-s)
      - none
    * - supply (whole macro)
      - slow_cold_high
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (23 CPU-s)
-     - none
+     - idd_ua = 20.9
+     - finished (77 CPU-s)
+     - operating point failed; the bench now starts from a supply ramp with reset held
    * - supply (whole macro)
      - fast_hot_low
-     - (none)
-     - fail: ngspice ended by SIGTERM before it finished (510 CPU-s)
+     - idd_ua = 37.62
+     - finished (70 CPU-s)
      - none
    * - supply (whole macro)
      - slow_cold_bcs
-     - (none)
-     - fail: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. (23 CPU-s)
+     - idd_ua = 24.73
+     - finished (73 CPU-s)
      - none
    * - supply (whole macro)
      - fast_hot_wcs
-     - (none)
-     - fail: ngspice ended by SIGTERM before it finished (568 CPU-s)
+     - idd_ua = 31.39
+     - finished (65 CPU-s)
      - none
 
 2 Crossings

@@ -43,6 +43,7 @@ MENDED = {
     ("bias_amp_ac", "slow_cold_bcs"):  "int1's hold switch on V_BEH removed, X rests on the dumper in reset",
     ("bias_amp_ac", "slow_cold_high"): "int1's hold switch on V_BEH removed, X rests on the dumper in reset",
     ("startup", "slow_cold_high"):     "front-end start-up pull-down MSK lengthened to 20 um",
+    ("supply", "slow_cold_high"):      "operating point failed; the bench now starts from a supply ramp with reset held",
 }
 
 
