@@ -1,8 +1,8 @@
 # ESCAT
 
-ESCAT is a current-mode BJT temperature sensor macro for IHP SG13G2. Two groups of npn13G2 diodes, biased at a 1:7 current ratio, give V_BE and ΔV_BE. A chopped bias amplifier forces ΔV_BE across R1 to set the PTAT unit current I_P of a cascoded PMOS mirror. The first integrator holds V_BE of the high branch on its positive input and copies it onto R2, so the CTAT current V_BE/R2 is drawn from its virtual ground X without a second amplifier. A current DAC built from mirror units balances the CTAT current at X under control of the bitstream, and a second integrator, a StrongARM comparator and a set-reset latch close a second-order continuous-time ΔΣ loop at 100 kHz. The two npn groups swap roles every 64 cycles, which cancels the kit's per-instance area mismatch to first order. The bitstream average μ is a linear function of X = V_BE/ΔV_BE, and a Python linearizer turns it into a temperature.
+ESCAT is a current-mode BJT temperature sensor macro for IHP SG13G2. Two groups of npn13G2 diodes, biased at a 1:7 current ratio, give V_BE and ΔV_BE. A chopped bias amplifier forces ΔV_BE across R1 to set the PTAT unit current I_P of a cascoded PMOS mirror. The first integrator holds V_BE of the high branch on its positive input and copies it onto R2, so the CTAT current V_BE/R2 is drawn from its virtual ground X without a second amplifier. A current DAC of six mirror units balances the CTAT current at X under control of the bitstream, and a second integrator, a StrongARM comparator and a set-reset latch close a second-order continuous-time ΔΣ loop at 100 kHz. The two npn groups swap roles every 64 cycles, which cancels the kit's per-instance area mismatch to first order. The bitstream average μ is a linear function of X = V_BE/ΔV_BE, and a Python linearizer turns it into a temperature.
 
-The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for its clock, reset, swap and bitstream pins. Every block is a hand-written SPICE subcircuit of kit devices.
+The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for its clock, reset, swap and bitstream pins. Every block is a hand-written SPICE subcircuit of kit devices. The front-end core is drawn by a klayout.db script and simulated as extracted from its layout.
 
 ## 1 Block diagram
 
@@ -13,10 +13,10 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
  SWAP  ──► lshift_up ─┘
                        bias ──► IB_A1, IB_A2, IB_INT2, VREF = VDD/2
 
-                       frontend: 14 cascoded PMOS units on VG
+                       frontend (drawn): 14 cascoded PMOS units on VG
                          1 unit  ──► low branch  (R1 + npn group, A or B by SWH)
                          7 units ──► high branch (R1 + npn group, B or A by SWH)
-                         6 units ──► DAC: 1 always + 5 steered by BSH ──► X ◄── R2 to VSS
+                         6 units ──► DAC: steered by BSH to X or to the dumper ──► X ◄── R2 to VSS
                        biasamp (A1, chopped by CH): VR1 − VBEH ──► VG
 
                        int1 (A2, C1 = 50 pF) ──► int2 (R_in, C2 + R_z) ──► comp ──► BSH
@@ -25,27 +25,33 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 
 ## 2 Results
 
-The table below gives every row of the specification and the figure that the last recorded run printed. Figures marked "schematic" come from transistor-level simulation of the hand-written schematics with estimated wire loads, at the corner named. Nothing has been drawn or extracted yet, and the modulator model does not exist yet.
+The table below gives every row of the specification and the figure that the CI run of `make check` printed (signoff run of signoff/escat.toml and signoff/escat_core.toml, fixed seeds). "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist, so the headroom rows and every whole-circuit figure include the core's extracted wiring. The modulator model and the logic do not exist yet.
 
 | Row | Limit | Result | Source | Run |
 |-----|-------|--------|--------|-----|
-| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | 0.29, 0.24, 0.45 °C | schematic, whole macro | convert at tt |
-| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | 0.00 to 0.21 °C in the six runs that finished | schematic, whole macro | convert at tt, slow_cold, fast_hot; slow_cold at -40 °C and fast_hot at -40 and 125 °C stop in ngspice (pending) |
-| Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 25.9 µA | schematic, whole macro | supply at tt |
-| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic | bias_amp_ac at tt, slow_cold, fast_hot |
-| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | 15 to 33 µV over 20 samples | schematic | bias_amp_offset at slow_cold, mismatch |
-| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | least 189.6 mV in the 58 runs that finished, 2 stop in ngspice (pending) | schematic (not drawn yet) | headroom at slow_cold and fast_hot, mismatch |
-| I_P loop phase margin (frontend_loop_phase_margin) | at least 45° | 64.2 to 65.3° | schematic | loops at tt, slow_cold, fast_hot |
-| A2 phase margin (integrator1_phase_margin) | at least 45° | 69.5 to 72.9° | schematic | loops |
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | -0.16, -0.24, -0.64 °C | schematic, core extracted | convert at tt |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.28 to -0.96 °C in eight runs, **-1.20 °C at slow_cold, 125 °C (unmet, pending)** | schematic, core extracted | convert at tt, slow_cold, fast_hot, all nine finished |
+| Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic, core extracted | supply at tt |
+| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic, core extracted | bias_amp_ac at tt, slow_cold, fast_hot |
+| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -12.7 µV (mean - 3σ), 20 samples | schematic, core extracted | bias_amp_offset at slow_cold, mismatch |
+| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 191.8 to 430.7 mV in 60 of 60 runs | extracted | headroom at slow_cold and fast_hot, mismatch, in both configurations |
+| I_P loop phase margin (frontend_loop_phase_margin) | at least 45° | 73.6 to 74.5° | schematic, core extracted | loops at tt, slow_cold, fast_hot |
+| A2 phase margin (integrator1_phase_margin) | at least 45° | 67.6 to 71.0° | schematic | loops |
 | int2 OTA phase margin (integrator2_phase_margin) | at least 45° | 90.8 to 92.4° | schematic | loops |
-| Bias start-up (bias_startup) | at most 200 µs | 10 µs at every corner and supply (one clock cycle, the bench's resolution) | schematic | startup at 2.5 and 3.6 V, every corner |
-| I_PTAT start-up (frontend_startup) | at most 200 µs | 10 µs at every corner and supply (one clock cycle, the bench's resolution) | schematic | startup at 2.5 and 3.6 V, every corner |
+| Bias start-up (bias_startup) | at most 200 µs | 10 to 20 µs | schematic, core extracted | startup at 2.5 and 3.6 V, every corner |
+| I_PTAT start-up (frontend_startup) | at most 200 µs | 10 to 20 µs | schematic, core extracted | startup at 2.5 and 3.6 V, every corner |
 | Inaccuracy after one-point trim (inaccuracy) | ±2.0 °C at 3σ | not built | model | pending |
 | Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | not built | model | pending |
 | Model against transistors (model_agreement) | ±2 counts | not built | model | pending |
 | Logic bench, reset, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | logic | pending |
 
-The conversion rows use benches/convert.sp, which runs the whole macro for 128 cycles from reset with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that the front end's own currents call for in the same run (readout_error_c).
+The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml).
+
+The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset, runs the whole macro for 128 cycles with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run (readout_error_c). In the same runs μ stayed between 0.29 and 0.72 and the first integrator's output at least 0.3 V inside A2's output range, from the reset release on (doc/notes/int1-reset-release-glitch.md).
+
+The miss at slow_cold, 125 °C is a DAC charge about 0.5 % short in each BS = 0 cycle. Its suspected cause is the unequal timing of the two DAC switch edges, whose drivers were slowed to keep ngspice from stopping at clock edges (doc/notes/conversion-hot-readout.md).
+
+Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
 
 ## 3 Pins
 
@@ -59,25 +65,43 @@ The macro's pins are listed below.
 | CLK   | VDDD   | input  | 100 kHz modulator clock. Its level is A1's chopper state, and the comparator strobes on its rising edge. |
 | RST_N | VDDD   | input  | Low holds the loop at its operating point. Counting starts at the first rising CLK edge after RST_N rises. |
 | SWAP  | VDDD   | input  | Selects which npn group carries the low current. Toggle it every 64 cycles. |
-| BS    | VDDD   | output | Bitstream, valid for the whole cycle after each rising CLK edge |
+| BS    | VDDD   | output | Bitstream, valid for the whole cycle after each rising CLK edge. High while RST_N is low. |
 
 The CLK duty cycle must be 50 % within 0.5 %, because A1's residual offset is its raw offset times the duty error.
 
 ## 4 Operation
 
-While RST_N is low, A2 follows V_BE onto X, C1 is charged to VREF minus V_BE, int2 is held at VREF and the latch is cleared, so the loop starts at its operating point. With a = 1 and b = 6 DAC units on X for BS = 1 and BS = 0, and m = R2/R1 = 4, charge balance gives
+With a = 0 and b = 6 DAC units on X for BS = 1 and BS = 0, and m = R2/R1 = 4.5, charge balance gives
 
-    μ = (b − X/m)/(b − a),    X = V_BE/ΔV_BE.
+    μ = (b − X/m)/(b − a) = 1 − X/27,    X = V_BE/ΔV_BE.
 
-The linearizer inverts this relation to X and maps the PTAT ratio α/(X + α) to degrees with a second-order polynomial. Its coefficients (escat/coefficients.json) are fitted by scripts/fit_linearizer.py to the typical front end's own DC sweep over temperature (benches/frontend_dc.sp, both swap and chopper states averaged), never to the conversions that the rows judge. The one-point PTAT trim is a gain on the kelvin reading, taken from one reading at 25 °C.
+The front end's own sweep puts X between 7.52 (fast_hot, 125 °C) and 19.02 (slow_cold, −40 °C), so μ stays between 0.30 and 0.72 (doc/notes/mu-range.md). The linearizer inverts this relation to X and maps the PTAT ratio α/(X + α) to degrees with a second-order polynomial. Its coefficients (escat/coefficients.json) are fitted by scripts/fit_linearizer.py to the typical front end's own DC sweep over temperature (benches/frontend_dc.sp, both swap and chopper states averaged), never to the conversions that the rows judge. The one-point PTAT trim is a gain on the kelvin reading, taken from one reading at 25 °C.
 
-## 5 Sign-off
+While RST_N is low, A2 follows VREF on its own output and charges C1's outer plate to it, int2 is held at VREF and the latch is cleared. The comparator drives BSH and BSHB both high in reset, which closes both DAC switches of every unit and rests X on the dumper a few millivolts below V_BE, without drawing on the sense nodes of the I_P loop. When RST_N rises, the output gate of A2 joins two nodes at the same voltage, so the first integrator starts at VREF with no kick (doc/notes/int1-reset-release-glitch.md).
 
-The project is judged by `signoff`, the sign-off tool installed on this machine, which the project needs and does not contain. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While any row, part or fault is still open it stands in signoff/pending with its reason, and the verdict is SIGNOFF OPEN. signoff/escat.limits.toml is a copy of the locked limits and must not be edited. signoff/escat.toml lists the leaf blocks, the benches and the planted fault.
+## 5 Layout
+
+The front-end core escat_frontend is drawn by layout/escat_frontend.py, which places the kit's PCells one at a time and joins them with straight wires. The two npn groups sit in a common-centroid array with the dumper and a ring of dummies, the 16 mirror units with their cascodes in two matched rows with dummy pairs at the ends and dummy rows above and below, and the 13 rppd units of R1a, R1b and R2 interdigitated with two dummies at each end. Every port and the nets VCASP, PC1 to PC16 and PD1 to PD16 are labelled on metal in the top cell. The core measures 252.0 by 155.1 µm.
+
+![front-end core](doc/escat_frontend_layout.png)
+
+`make extract` draws the GDS, has `signoff extract` write Magic's netlist, and adds selft=0 to each npn13g2 with layout/selft_off.py, because Magic writes the npn with only we and le and the kit's default self-heating network stops transients. Every bench that holds the front end simulates that netlist.
+
+## 6 Sign-off
+
+The project is judged by `signoff`, the sign-off tool installed on this machine, which the project needs and does not contain. Its last line gives the verdict, and only SIGNOFF PASS is signed off. While any row, part or fault is still open it stands in signoff/pending with its reason, and the verdict is SIGNOFF OPEN. signoff/escat.limits.toml and signoff/escat_core.limits.toml are copies of the locked limits and must not be edited. Three configurations are run, as listed below.
+
+| Configuration | Kind | Contents |
+|---------------|------|----------|
+| signoff/escat.toml | models | every block, every bench and two circuit faults; the core as extracted |
+| signoff/escat_core.toml | analog | the drawn core: DRC, LVS, extraction, headroom on the extracted netlist, and one layout fault |
+| signoff/escat_crossed.toml | models | the project's own rows at the crossed corners: the bias amplifier gain where its bench was mended |
+
+The benches are listed below.
 
 | Bench | Deck | Figures |
 |-------|------|---------|
-| convert | benches/convert.sp, then escat/convert_post.py | error_c, readout_error_c |
+| convert | benches/convert.sp, then escat/convert_post.py | error_c, readout_error_c, mu, int1_swing_v |
 | supply | benches/supply.sp | idd_ua |
 | startup | benches/startup.sp | bias_ready_us, ptat_ready_us |
 | loops | benches/loops.sp | frontend_pm_deg, int1_pm_deg, int2_pm_deg |
@@ -86,31 +110,37 @@ The project is judged by `signoff`, the sign-off tool installed on this machine,
 | headroom | escat/headroom.py (command) | margin_mv |
 | frontend_dc | benches/frontend_dc.sp | sweep for the linearizer fit |
 | clock_path | benches/clock_path.sp | control-path timing, no row |
+| bias_ramps | benches/bias_ramps.sp | 100 ms ramp and brown-out without the clock, recorded in doc/notes/bias-static-startup.md |
+| int1_range | benches/int1_range.sp | A2's output range, recorded in doc/notes/int1-reset-release-glitch.md |
+| convert_segments | benches/convert_segments.py (command) | the conversion in restartable segments, the stand-in for runs that ngspice stops |
 
-The planted fault (tests/faults/no_frontend_startup.patch) removes the start-up of the I_P loop. It is not caught, because the loop starts without it (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
+The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
 
-The start-up figures are timed on the 10 µs supply ramp from its start. A 1 ms ramp cannot give any circuit a ready time under 200 µs from its start, so the bench runs it as well and prints no figure unless both loops come up on it and agree with the fast ramp within 5 %.
+Three faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, and one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS. The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
 
-## 6 Use
+## 7 Use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, the IHP SG13G2 kit under PDK_ROOT and signoff are already installed there). Both install the Python packages that they use (pytest, numpy, matplotlib).
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, KLayout with its Python module, the IHP SG13G2 kit under PDK_ROOT and signoff are already installed there). Both install the Python packages that they use (pytest, numpy, matplotlib).
 
-- `make sim` runs the whole macro converting at the typical corner at 25 °C and prints the reading.
-- `make check` runs what CI runs: the Python tests, then `signoff run signoff/escat.toml`.
+- `make sim` draws and extracts the core, then runs the whole macro converting at the typical corner at 25 °C and prints the reading.
+- `make check` runs what CI runs: the Python tests, the layout and its extraction, then `signoff run` on each configuration.
+- `make layout`, `make extract` and `make layout-picture` draw the core, extract it, and redraw doc/escat_frontend_layout.png.
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
+- `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 
-The 128-cycle transient of the whole macro at tt and 25 °C took 586 s of wall time with the CPU shared by nine such runs on 8 cores (signoff run of the convert bench, reltol 1e-4), and 536 s alone. That is over four times the 2 CPU-minute budget of the plan. The conversion bench runs at reltol 1e-4 because ngspice stops on a NaN at clock edges in about half of the runs at 1e-3 (doc/notes/modulator-timestep.md). The spec stage of `signoff run` took 22 minutes of wall time on 8 cores and the planted fault another 6 minutes, so CI runs a little over its 30-minute aim.
+In the CI run the 128-cycle conversion took 407 to 551 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 31 min 39 s of wall time and 207 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 26.4 minutes and its faults 2.9 minutes.
 
-## 7 Repository
+## 8 Repository
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
 | spice/ | one subcircuit a block, and the top escat_afe |
-| benches/ | ngspice testbenches |
+| layout/ | klayout.db script of the front-end core, and the script that adds selft=0 to its extraction |
+| benches/ | ngspice testbenches and the segmented conversion |
 | escat/ | readout package: bitstream decoding, linearizer, conversion post-processing, headroom measurement |
-| scripts/ | linearizer fit |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| scripts/ | linearizer fit, crossed-corner runs |
+| signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the readout package, test cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, crossed corners, design notes, layout picture |

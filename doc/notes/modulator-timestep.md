@@ -77,3 +77,8 @@ The table gives the segmented runs, each with `signoff sim` through a private co
 | final | fast_hot | -40 | 8, 8 | 39 | 0.339 | -0.382 | 0.524 | 574 |
 
 The segment that stopped at slow_cold, 25 °C was the start-up segment, and its second attempt finished. Restarting costs about 3 s of netlist parsing a segment. The stops that remain in the plain deck depend on the time grid: the start-up segment at slow_cold, 25 °C passed from the same starting state on a shifted grid, and the fast_hot, -40 °C run passed the CLK edge at 1295 µs on the segments' grid. They belong on the pending list with a reason that starts with 'tool:', and this bench stands in for the conversion rows until they are gone.
+
+## 5. After the reset change
+
+The first integrator's reset was then changed once more (A2 follows VREF while both DAC switches rest X on the dumper, doc/notes/int1-reset-release-glitch.md), the front end's start-up pull-down was lengthened, and the start-up and offset benches got the same tick train through their start-up. In the CI run of signoff/escat.toml on that circuit all nine conversions finished in 407 to 551 s of wall time each, with eight runs sharing the 8 cores, so the plain deck judged every row and the segmented stand-in was not needed. Whether a run stops still depends on the time grid, so a later change can bring a stop back. The 4 CPU-minute aim is not met.
+
