@@ -25,7 +25,7 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 
 ## 2 Results
 
-The table below gives every row of the specification and the figure that the CI run of `make check` printed (signoff run of signoff/escat.toml and signoff/escat_core.toml, fixed seeds). "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist, so the headroom rows and every whole-circuit figure include the core's extracted wiring. The modulator model and the logic do not exist yet.
+The table below gives every row of the specification and the figure that the last CI run of `make check` printed (signoff run of signoff/escat.toml and signoff/escat_core.toml, fixed seeds). "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist, so the headroom rows and every whole-circuit figure include the core's extracted wiring. The modulator model and the logic do not exist yet.
 
 | Row | Limit | Result | Source | Run |
 |-----|-------|--------|--------|-----|
@@ -128,7 +128,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 
-In the CI run the 128-cycle conversion took 407 to 551 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 31 min 39 s of wall time and 207 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 26.4 minutes and its faults 2.9 minutes.
+In the last CI run (a fresh clone with an empty HOME) the 128-cycle conversion took 380 to 517 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 28 min 26 s of wall time and 191 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 23.8 minutes and its faults 2.4 minutes. Every run took at most a third of its bench's time-out.
 
 ## 8 Repository
 
