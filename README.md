@@ -49,7 +49,7 @@ The drawn core passed DRC with no error and matched its schematic in LVS (99 dev
 
 The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset, runs the whole macro for 128 cycles with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run (readout_error_c). In the same runs μ stayed between 0.29 and 0.72 and the first integrator's output at least 0.3 V inside A2's output range, from the reset release on (doc/notes/int1-reset-release-glitch.md).
 
-The miss at slow_cold, 125 °C is a DAC charge about 0.5 % short in each BS = 0 cycle. Its suspected cause is the unequal timing of the two DAC switch edges, whose drivers were slowed to keep ngspice from stopping at clock edges (doc/notes/conversion-hot-readout.md).
+The miss at slow_cold, 125 °C is a DAC charge about 0.5 % short in each BS = 0 cycle. The DAC switch drivers were slowed to keep ngspice from stopping at clock edges, and a waveform of that run shows both switches of every unit closed together for 95 to 130 ns at each change of BS, which joins X to the dumper (doc/notes/conversion-hot-readout.md).
 
 Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
 
