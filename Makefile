@@ -68,7 +68,7 @@ layout-picture:
 
 .PHONY: crossings
 
-crossings:
+crossings: $(SETUP) extract
 	$(PYTHON) scripts/crossings.py
 
 clean:
