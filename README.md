@@ -128,7 +128,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 
-In the last CI run (a fresh clone with an empty HOME) the 128-cycle conversion took 380 to 517 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 28 min 26 s of wall time and 191 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 23.8 minutes and its faults 2.4 minutes. Every run took at most a third of its bench's time-out.
+In the last CI run (a fresh clone with an empty HOME) the 128-cycle conversion took 380 to 517 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 28 min 26 s of wall time and 191 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 23.8 minutes and its faults 2.4 minutes. A run of the same circuit one commit later (tests and documents added) took 30 min 17 s and 193 CPU-minutes, so CI sits at its 30-minute aim with no margin. Every run took at most a third of its bench's time-out.
 
 ## 8 Repository
 
