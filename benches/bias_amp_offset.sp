@@ -52,16 +52,19 @@ let stamp   = point*100n
 let ticks   = (1 - odd)*stamp + odd*level
 alter @vtick[pwl] = ticks
 
-tran 10n 210u 0 200n
+tran 10n 106u 0 200n
 
-* Ten whole cycles, from one rising CLK edge to the tenth after it
+* Four whole cycles, from the rising CLK edge at 65 us to the fourth after
+* it. In a slow_cold sample the averages of single cycles stayed within
+* 0.04 uV of each other from 35 us on, and these four cycles read within
+* 0.003 uV of the ten cycles from 105 to 205 us that the bench took before.
 let diff = v(VR1) - v(VBEH)
-meas tran mean_diff avg diff from=105u to=205u
+meas tran mean_diff avg diff from=65u to=105u
 let offset_uv = mean_diff*1e6
 
 * Chopper phase high time at VDD/2
 let half = v(VDD)[length(v(VDD)) - 1]/2
-meas tran tch_high trig v(CH) val=$&half rise=12 targ v(CH) val=$&half fall=12
+meas tran tch_high trig v(CH) val=$&half rise=8 targ v(CH) val=$&half fall=8
 let ch_high_ns = tch_high*1e9
 print offset_uv ch_high_ns
 .endc

@@ -90,14 +90,21 @@ XMNO1  QN    Q     VSS   VSS   sg13_hv_nmos w=1u  l=20u as=0.34p  ad=0.34p  ps=2
 * closes both DAC switches of every unit and rests X on the dumper while int1
 * precharges its output. The BSHB gate copies the BSH gate so that both edges
 * keep the same delay.
-XMPO2  BSH   QN    VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ 12 DAC switch gates and the down shifter
+* Each line rises through a pull-up a quarter as strong as its pull-down, so
+* while BS changes the rising line reaches the switch threshold about when
+* the falling one leaves it. With equal strengths both switches of a unit
+* were fully on for about 100 ns at each change of BS and joined X to the
+* dumper, which sits up to 67 mV below X while BS = 0; that took about
+* 0.13 % of the DAC charge from X and read -1.20 C at slow_cold, 125 C
+* (doc/notes/conversion-hot-readout.md).
+XMPO2  BSH   QN    VDD   VDD   sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u  pd=1.7u   $ slow rise; drives 12 DAC switch gates and the down shifter
 XMPO2R BSH   RSTHB VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ pulls BSH high in reset
 XMNO2  BSH   QN    NO2   VSS   sg13_hv_nmos w=2u  l=20u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ twice the inverter's width for the series pair
 XMNO2R NO2   RSTHB VSS   VSS   sg13_hv_nmos w=2u  l=20u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u
 
 XMPO3  QBN   QB    VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u
 XMNO3  QBN   QB    VSS   VSS   sg13_hv_nmos w=1u  l=20u as=0.34p  ad=0.34p  ps=2.7u  pd=2.7u
-XMPO4  BSHB  QBN   VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u
+XMPO4  BSHB  QBN   VDD   VDD   sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u  pd=1.7u   $ slow rise, as XMPO2
 XMPO4R BSHB  VDD   VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ off, matches XMPO2R
 XMNO4  BSHB  QBN   NO4   VSS   sg13_hv_nmos w=2u  l=20u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u
 XMNO4R NO4   VDD   VSS   VSS   sg13_hv_nmos w=2u  l=20u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ on, matches XMNO2R

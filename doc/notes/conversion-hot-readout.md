@@ -6,4 +6,22 @@ The error is largest at the hot end, where μ is near 0.72, and at the slow corn
 
 Attempt 1 gave the BSH and BSHB drivers 12 µm by 1 µm devices again. Both runs tried (slow_cold and tt at 125 °C) stopped with "timestep too small", at 106 µs and 476 µs, so the change was not kept. Attempt 2 made BSH and BSHB non-overlapping with the long-channel gates kept: each output became NOT(RSTHB AND (its latch output OR the other switch line)), so each switch closes only after the other has opened and both are still high in reset. At tt, 25 °C the conversion then read +0.145 °C from the front end's own reading, against -0.440 °C with the overlap, but the runs at slow_cold, 125 °C and tt, 125 °C stopped with "timestep too small" at 127 µs and 826 µs, so the change was not kept.
 
-The next step is still to make BSH and BSHB non-overlapping, as RSTH and RSTHB already are, so that each switch closes only after the other has opened. The charge that a unit stores on its drain during the gap then goes to the side that closes, and the pulse on X is timed by the two falling edges, which already match within 3 ns.
+## Attempt 3: slow rising edges on the switch lines (kept)
+
+benches/dac_charge.sp drives six DAC units, copied from escat_frontend, from escat_comp and its down shifter for 30 cycles of a fixed bit pattern, with X held at V_BEH by an ideal follower and the front end's dumper and keep-alive unit, and prints the charge into X against six keep-alive currents for every cycle with BS = 0 (charge_error_pct). With the drivers as they were it read -0.127 % at slow_cold, 125 °C, -0.083 % at slow_cold, -40 °C, -0.112 % at tt, 25 °C and -0.142 % at fast_hot, 125 °C. The dumper sat 67 mV below X while BS = 0 in that bench, so when BS rose both switches of every unit were fully on while X drained into the dumper.
+
+A retiming latch that moved the switch edges to the falling CLK edge was tried first, in a scratch version of the same bench (ideal unit bias, same pattern): with pull-ups of the old strength it read +0.001 % at slow_cold, 125 °C, but in the conversion its half-cycle loop delay raised int1's swing to 1.0 to 1.2 V, read -0.87 °C from the front end's own reading at tt, 25 °C, and the run at tt, 125 °C stopped with "timestep too small". It was not kept.
+
+The change kept gives the pull-ups of the two switch-line NAND gates (XMPO2 and XMPO4) a quarter of their width, 0.5 µm instead of 2 µm. A rising line now reaches the switch threshold about when the falling line leaves it, so the two switches of a unit are seldom both well on, and the edges are slower rather than faster, as the simulator needs. benches/dac_charge.sp then reads +0.068 % at slow_cold, 125 °C, +0.043 % at slow_cold, -40 °C, -0.079 % at tt, 25 °C and -0.085 % at fast_hot, 125 °C.
+
+In the conversions (`signoff sim signoff/escat.toml convert` at each corner and temperature, a run each, with the pull-ups at 0.5 µm and their drain areas still those of 2 µm devices) every run finished, and the reading against the front end's own reading was:
+
+| Corner | -40 °C | 25 °C | 125 °C |
+|---|---|---|---|
+| slow_cold | -0.136 (was -0.31) | +0.012 (was -0.35) | -0.259 (was -1.20) |
+| tt | -0.135 (was -0.38) | +0.005 (was -0.44) | -0.483 (was -0.96) |
+| fast_hot | -0.184 (was -0.31) | -0.129 (was -0.50) | +0.040 (was -0.28) |
+
+The figures are in °C; the earlier ones are from the CI run of the circuit with the old drivers.
+
+The final CI run of the committed circuit, with drain areas for 0.5 µm, gives the figures that the README states.
