@@ -29,8 +29,8 @@ The table below gives every row of the specification and the figure that the las
 
 | Row | Limit | Result | Source | Run |
 |-----|-------|--------|--------|-----|
-| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | -0.16, -0.24, -0.64 °C | schematic, core extracted | convert at tt |
-| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.28 to -0.96 °C in eight runs, **-1.20 °C at slow_cold, 125 °C (unmet, pending)** | schematic, core extracted | convert at tt, slow_cold, fast_hot, all nine finished |
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.06, +0.22, -0.17 °C | schematic, core extracted | convert at tt |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.49 to +0.04 °C in nine runs | schematic, core extracted | convert at tt, slow_cold, fast_hot, all nine finished |
 | Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic, core extracted | supply at tt |
 | Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic, core extracted | bias_amp_ac at tt, slow_cold, fast_hot |
 | Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -12.7 µV (mean - 3σ), 20 samples | schematic, core extracted | bias_amp_offset at slow_cold, mismatch |
@@ -49,7 +49,7 @@ The drawn core passed DRC with no error and matched its schematic in LVS (99 dev
 
 The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset, runs the whole macro for 128 cycles with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run (readout_error_c). In the same runs μ stayed between 0.29 and 0.72 and the first integrator's output at least 0.3 V inside A2's output range, from the reset release on (doc/notes/int1-reset-release-glitch.md).
 
-The miss at slow_cold, 125 °C is a DAC charge about 0.5 % short in each BS = 0 cycle. The DAC switch drivers were slowed to keep ngspice from stopping at clock edges, and a waveform of that run shows both switches of every unit closed together for 95 to 130 ns at each change of BS, which joins X to the dumper (doc/notes/conversion-hot-readout.md).
+The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs. Before, both switches of every unit were fully on for about 100 ns at each change of BS and joined X to the dumper, which sits up to 67 mV below X while BS = 0; benches/dac_charge.sp measured that as 0.08 to 0.14 % of the DAC charge lost from X, and 0.08 % or less of either sign with the weaker pull-ups (doc/notes/conversion-hot-readout.md).
 
 Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
 
@@ -110,6 +110,7 @@ The benches are listed below.
 | headroom | escat/headroom.py (command) | margin_mv |
 | frontend_dc | benches/frontend_dc.sp | sweep for the linearizer fit |
 | clock_path | benches/clock_path.sp | control-path timing, no row |
+| dac_charge | benches/dac_charge.sp | charge_error_pct, the DAC charge that the switch edges lose or add, no row |
 | bias_ramps | benches/bias_ramps.sp | 100 ms ramp and brown-out without the clock, recorded in doc/notes/bias-static-startup.md |
 | int1_range | benches/int1_range.sp | A2's output range, recorded in doc/notes/int1-reset-release-glitch.md |
 | convert_segments | benches/convert_segments.py (command) | the conversion in restartable segments, the stand-in for runs that ngspice stops |
@@ -128,7 +129,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 
-In the last CI run (a fresh clone with an empty HOME) the 128-cycle conversion took 380 to 517 s of wall time with the 8 cores shared by eight runs, and 360 to 470 CPU-s in runs on a quieter machine, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 28 min 26 s of wall time and 191 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 23.8 minutes and its faults 2.4 minutes. A run of the same circuit one commit later (tests and documents added) took 30 min 17 s and 193 CPU-minutes, so CI sits at its 30-minute aim with no margin. Every run took at most a third of its bench's time-out.
+In the last CI run (a fresh clone with an empty HOME, on commit 'DAC switch lines rise through quarter-strength pull-ups...') the 128-cycle conversion took 330 to 489 s of wall time with the 8 cores shared by eight runs, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 22 min 59 s of wall time and 154 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 18.7 minutes and its faults 2.4 minutes. Every run took at most a third of its bench's time-out.
 
 ## 8 Repository
 
