@@ -8,7 +8,7 @@ CONFIG  := signoff/escat.toml
 CONFIGS := signoff/escat.toml signoff/escat_core.toml signoff/escat_crossed.toml
 SETUP   := build/.setup
 
-.PHONY: sim check test signoff fit setup clean
+.PHONY: sim check test pending signoff fit setup clean
 
 # ----------------------------------------------------------------------------
 # The two commands of the README
@@ -17,7 +17,7 @@ SETUP   := build/.setup
 sim: $(SETUP) extract
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at temp=25
 
-check: test signoff
+check: test pending signoff
 
 # ----------------------------------------------------------------------------
 # Steps
@@ -25,6 +25,11 @@ check: test signoff
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
+
+# The rows, parts and faults that are not met or not built, with their reasons.
+pending:
+	@echo "signoff/pending: items not met or not built"
+	@cat signoff/pending
 
 # Every configuration runs, and the step fails if any of them failed.
 signoff: $(SETUP) extract

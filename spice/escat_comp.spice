@@ -95,7 +95,8 @@ XMNO1  QN    Q     VSS   VSS   sg13_hv_nmos w=1u  l=20u as=0.34p  ad=0.34p  ps=2
 * the falling one leaves it. With equal strengths both switches of a unit
 * were fully on for about 100 ns at each change of BS and joined X to the
 * dumper, which sits up to 67 mV below X while BS = 0; that took about
-* 0.13 % of the DAC charge from X and read -1.20 C at slow_cold, 125 C
+* 0.13 % of the DAC charge from X in benches/dac_charge.sp and read -1.20 C
+* at slow_cold, 125 C in the conversion
 * (doc/notes/conversion-hot-readout.md).
 XMPO2  BSH   QN    VDD   VDD   sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.7u  pd=1.7u   $ slow rise; drives 12 DAC switch gates and the down shifter
 XMPO2R BSH   RSTHB VDD   VDD   sg13_hv_pmos w=2u  l=10u as=0.68p  ad=0.68p  ps=4.7u  pd=4.7u   $ pulls BSH high in reset

@@ -51,6 +51,8 @@ The conversion rows use benches/convert.sp, which ramps the supplies with reset 
 
 The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs. Before, both switches of every unit were fully on for about 100 ns at each change of BS and joined X to the dumper, which sits up to 67 mV below X while BS = 0; benches/dac_charge.sp measured that as 0.08 to 0.14 % of the DAC charge lost from X, and 0.08 % or less of either sign with the weaker pull-ups (doc/notes/conversion-hot-readout.md).
 
+The same CI conversions' waveforms put CH's t_high − t_low at 55.5 ns at slow_cold, 125 °C, over the 50 ns that the architecture holds (12 to 38 ns at the other eight); the residual-offset row is met, and the item stands in signoff/pending (doc/notes/chopper-duty-hot.md).
+
 Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
 
 ## 3 Pins
@@ -124,7 +126,7 @@ Three faults are planted, each a patch applied to a copy. The beta multiplier wi
 Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, KLayout with its Python module, the IHP SG13G2 kit under PDK_ROOT and signoff are already installed there). Both install the Python packages that they use (pytest, numpy, matplotlib).
 
 - `make sim` draws and extracts the core, then runs the whole macro converting at the typical corner at 25 °C and prints the reading.
-- `make check` runs what CI runs: the Python tests, the layout and its extraction, then `signoff run` on each configuration.
+- `make check` runs what CI runs: the Python tests, a print of signoff/pending, the layout and its extraction, then `signoff run` on each configuration.
 - `make layout`, `make extract` and `make layout-picture` draw the core, extract it, and redraw doc/escat_frontend_layout.png.
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.

@@ -8,7 +8,7 @@ Attempt 1 gave the BSH and BSHB drivers 12 µm by 1 µm devices again. Both runs
 
 ## Attempt 3: slow rising edges on the switch lines (kept)
 
-benches/dac_charge.sp drives six DAC units, copied from escat_frontend, from escat_comp and its down shifter for 30 cycles of a fixed bit pattern, with X held at V_BEH by an ideal follower and the front end's dumper and keep-alive unit, and prints the charge into X against six keep-alive currents for every cycle with BS = 0 (charge_error_pct). With the drivers as they were it read -0.127 % at slow_cold, 125 °C, -0.083 % at slow_cold, -40 °C, -0.112 % at tt, 25 °C and -0.142 % at fast_hot, 125 °C. The dumper sat 67 mV below X while BS = 0 in that bench, so when BS rose both switches of every unit were fully on while X drained into the dumper.
+benches/dac_charge.sp drives six DAC units, copied from escat_frontend, from escat_comp and its down shifter for 30 cycles of a fixed bit pattern, with X held at V_BEH by an ideal follower and the front end's dumper and keep-alive unit, and prints the charge into X against six keep-alive currents for every cycle with BS = 0 (charge_error_pct). With the drivers as they were it read -0.127 % at slow_cold, 125 °C, -0.083 % at slow_cold, -40 °C, -0.112 % at tt, 25 °C and -0.142 % at fast_hot, 125 °C. The dumper sat 67 mV below X while BS = 0 in a scratch version of that bench (ideal unit bias, same circuit otherwise), so when BS rose both switches of every unit were fully on while X drained into the dumper.
 
 A retiming latch that moved the switch edges to the falling CLK edge was tried first, in a scratch version of the same bench (ideal unit bias, same pattern): with pull-ups of the old strength it read +0.001 % at slow_cold, 125 °C, but in the conversion its half-cycle loop delay raised int1's swing to 1.0 to 1.2 V, read -0.87 °C from the front end's own reading at tt, 25 °C, and the run at tt, 125 °C stopped with "timestep too small". It was not kept.
 
