@@ -131,7 +131,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 
-In the last CI run (a fresh clone with an empty HOME, on commit 'DAC switch lines rise through quarter-strength pull-ups...') the 128-cycle conversion took 330 to 489 s of wall time with the 8 cores shared by eight runs, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 22 min 59 s of wall time and 154 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 18.7 minutes and its faults 2.4 minutes. Every run took at most a third of its bench's time-out.
+In the last CI run (a fresh clone with an empty HOME, on commit 'make check prints signoff/pending...') the 128-cycle conversion took 326 to 454 s of wall time with the 8 cores shared by eight runs, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 21 min 29 s of wall time and 143 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 17.5 minutes and its faults 2.0 minutes. Every run took at most a third of its bench's time-out. The run before it, on commit 'DAC switch lines rise through quarter-strength pull-ups...', took 22 min 59 s and printed the same figures.
 
 ## 8 Repository
 
