@@ -220,7 +220,7 @@ def main():
 
     print(f"segments = {len(edges) - 1}")
     print(f"attempts = {attempts}")
-    post = subprocess.run([sys.executable, "-m", "escat.convert_post"], capture_output=True, text=True,
+    post = subprocess.run([sys.executable, "-m", "benches.convert_post"], capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(run_dir)})
     sys.stdout.write(post.stdout)
     sys.stderr.write(post.stderr)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from escat import convert_post
+from benches import convert_post
 from escat.bitstream import decode_mu
 from escat.linearizer import Coefficients
 

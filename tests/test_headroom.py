@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from escat import headroom
+from benches import headroom
 
 CASES = Path(__file__).parent / "cases" / "headroom"
 

@@ -103,13 +103,13 @@ The benches are listed below.
 
 | Bench | Deck | Figures |
 |-------|------|---------|
-| convert | benches/convert.sp, then escat/convert_post.py | error_c, readout_error_c, mu, int1_swing_v |
+| convert | benches/convert.sp, then benches/convert_post.py | error_c, readout_error_c, mu, int1_swing_v |
 | supply | benches/supply.sp | idd_ua |
 | startup | benches/startup.sp | bias_ready_us, ptat_ready_us |
 | loops | benches/loops.sp | frontend_pm_deg, int1_pm_deg, int2_pm_deg |
 | bias_amp_ac | benches/bias_amp_ac.sp | dc_gain_db |
 | bias_amp_offset | benches/bias_amp_offset.sp | offset_uv |
-| headroom | escat/headroom.py (command) | margin_mv |
+| headroom | benches/headroom.py (command) | margin_mv |
 | frontend_dc | benches/frontend_dc.sp | sweep for the linearizer fit |
 | clock_path | benches/clock_path.sp | control-path timing, no row |
 | dac_charge | benches/dac_charge.sp | charge_error_pct, the DAC charge that the switch edges lose or add, no row |
@@ -142,7 +142,7 @@ The repository is laid out as follows.
 | spice/ | one subcircuit a block, and the top escat_afe |
 | layout/ | klayout.db script of the front-end core, and the script that adds selft=0 to its extraction |
 | benches/ | ngspice testbenches and the segmented conversion |
-| escat/ | readout package: bitstream decoding, linearizer, conversion post-processing, headroom measurement |
+| escat/ | readout package: bitstream decoding, linearizer and trim |
 | scripts/ | linearizer fit, crossed-corner runs |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the readout package, test cases and planted faults |
