@@ -52,19 +52,18 @@ let stamp   = point*100n
 let ticks   = (1 - odd)*stamp + odd*level
 alter @vtick[pwl] = ticks
 
-tran 10n 106u 0 200n
+tran 10n 76u 0 200n
 
-* Four whole cycles, from the rising CLK edge at 65 us to the fourth after
-* it. In a slow_cold sample the averages of single cycles stayed within
-* 0.04 uV of each other from 35 us on, and these four cycles read within
-* 0.003 uV of the ten cycles from 105 to 205 us that the bench took before.
+* Four whole cycles, from the rising CLK edge at 35 us to the fourth after
+* it. In the 20 slow_cold samples these four cycles read within 0.11 uV of
+* the four from 65 us, and the 3-sigma figure was the same to 0.01 uV.
 let diff = v(VR1) - v(VBEH)
-meas tran mean_diff avg diff from=65u to=105u
+meas tran mean_diff avg diff from=35u to=75u
 let offset_uv = mean_diff*1e6
 
 * Chopper phase high time at VDD/2
 let half = v(VDD)[length(v(VDD)) - 1]/2
-meas tran tch_high trig v(CH) val=$&half rise=8 targ v(CH) val=$&half fall=8
+meas tran tch_high trig v(CH) val=$&half rise=4 targ v(CH) val=$&half fall=4
 let ch_high_ns = tch_high*1e9
 print offset_uv ch_high_ns
 .endc
