@@ -68,6 +68,33 @@ layout-picture:
 	$(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS) --png doc/escat_frontend_layout.png
 
 # ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+.PHONY: plots
+
+# Run folders of the last signoff run of signoff/escat.toml
+PLOT_CONVERT  ?= build/signoff/escat/spec/convert/tt_temp_25.0
+PLOT_ACCURACY ?= build/signoff/escat/spec/model_accuracy
+
+plots: $(SETUP)
+	$(PYTHON) scripts/plots.py --convert $(PLOT_CONVERT) --accuracy $(PLOT_ACCURACY) --out doc
+
+# ----------------------------------------------------------------------------
+# Sequencer and decimator through the stock flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow flow-picture
+
+FLOW_DIR := build/flow/escat_dig
+
+flow:
+	sh flow/escat_dig/run.sh $(FLOW_DIR)
+
+flow-picture: flow
+	$(KLAYOUT_PYTHON) flow/escat_dig/picture.py $(FLOW_DIR) doc/escat_dig_layout.png
+
+# ----------------------------------------------------------------------------
 # Crossed corners, outside CI
 # ----------------------------------------------------------------------------
 
