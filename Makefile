@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/escat.toml
-CONFIGS := signoff/escat.toml signoff/escat_core.toml signoff/escat_crossed.toml
+SIDE    := signoff/escat_core.toml signoff/escat_crossed.toml
 SETUP   := build/.setup
 
 .PHONY: sim check test pending signoff fit setup clean
@@ -31,9 +31,19 @@ pending:
 	@echo "signoff/pending: items not met or not built"
 	@cat signoff/pending
 
-# Every configuration runs, and the step fails if any of them failed.
+# Every configuration runs, and the step fails if any of them failed. The
+# core and the crossed corners run on two cores beside the whole macro, whose
+# last conversions leave cores idle, and their logs follow its own.
 signoff: $(SETUP) extract
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(SIDE); do \
+	    $(SIGNOFF) run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 fit: $(SETUP)
 	$(PYTHON) scripts/fit_linearizer.py
