@@ -1,0 +1,263 @@
+# ============================================================================
+# model_agreement.py  Model count against the transistor count
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import model_params
+from benches.model_run import ModelRunError, compile_model, run_model
+
+CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_int2",
+         "escat_comp", "escat_lshift_up", "escat_lshift_dn", "escat_ctrl")
+CYCLES = 128
+PERIOD = 10e-6
+GRIDS = [(20e-9, 0.25e-6), (17e-9, 0.23e-6), (23e-9, 0.27e-6)]    # tstep, tmax a try
+TIMEOUT_S = 1500
+WAVE_COLUMNS = ("clk", "rst_n", "swap", "bs", "out1")
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|tran simulation\(s\) aborted", re.I)
+
+
+class AgreementError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Transistor deck
+# ----------------------------------------------------------------------------
+
+def transistor_deck(header, includes, tstep, tmax):
+    """escat_afe from a supply ramp with reset held, 128 cycles from reset, SWAP at cycle 64."""
+    lines = [
+        "* model_agreement: escat_afe for 128 fast-mode cycles from reset",
+        f".include {header}",
+        *(f".include {path}" for path in includes),
+        "",
+        ".param tramp  = 5u",
+        ".param tclk   = 10u",
+        ".param tedge  = 10n",
+        ".param tstart = 45u",
+        ".param tfirst = {tstart + tclk}",
+        ".param trel   = {tfirst - 3u}",
+        ".param tswap  = {tfirst + 64*tclk}",
+        "",
+        "* supplies ramped with reset held",
+        "Vdd    vdd   0  PWL(0 0 {tramp} {vdd})",
+        "Vddd   vddd  0  PWL(0 0 {tramp} {vddd})",
+        "",
+        "* logic inputs through 1 kOhm",
+        "Vclk   clk_s   0  PULSE(0 {vddd} {tstart} {tedge} {tedge} {tclk/2-tedge} {tclk})",
+        "Vrst   rst_s   0  PWL(0 0 {trel} 0 {trel+tedge} {vddd})",
+        "Vswap  swap_s  0  PWL(0 0 {tswap} 0 {tswap+tedge} {vddd})",
+        "Rclk   clk_s   clk    1k",
+        "Rrst   rst_s   rst_n  1k",
+        "Rswap  swap_s  swap   1k",
+        "",
+        "* macro and its load",
+        "xafe   vdd vddd 0 clk rst_n swap bs  escat_afe",
+        "Cbs    bs 0 10f",
+        "",
+        "* step limit through the start-up, as in the conversion bench",
+        "Vtick  tick 0  PWL(0 0 1u 0)",
+        "Rtick  tick 0  1k",
+        "",
+        ".option method=gear reltol=1e-3 trtol=50 minbreak=1n rshunt=1e12 klu",
+        ".save v(clk) v(rst_n) v(swap) v(bs) v(xafe.out1)",
+        "",
+        ".control",
+        "let fine    = 120",
+        "let corners = 252",
+        "let index   = vector(2*corners)",
+        "let point   = floor(index/2)",
+        "let odd     = index - 2*point",
+        "let level   = 1m*(point - 2*floor(point/2))",
+        "let stamp   = point*100n + (point gt fine)*(point - fine)*150n",
+        "let ticks   = (1 - odd)*stamp + odd*level",
+        "alter @vtick[pwl] = ticks",
+        f"tran {tstep * 1e9:g}n 1341u 0 {tmax * 1e6:g}u",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let clk   = v(clk)",
+        "let rst_n = v(rst_n)",
+        "let swap  = v(swap)",
+        "let bs    = v(bs)",
+        "let out1  = v(xafe.out1)",
+        f"wrdata agreement_wave.txt {' '.join(WAVE_COLUMNS)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def transistor_includes(netlist):
+    netlist = Path(netlist)
+    text = netlist.read_text()
+    files = [str(netlist)]
+    for cell in CELLS:
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M):
+            files.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
+    return files + [str(Path.cwd() / "spice" / "escat_afe.spice")]
+
+
+def run_transistors(run_dir, header, netlist):
+    """The transient on each time grid in turn until one reaches its end; every log is kept."""
+    includes = transistor_includes(netlist)
+    for attempt, (tstep, tmax) in enumerate(GRIDS, start=1):
+        name = f"agreement_{attempt}"
+        (run_dir / f"{name}.sp").write_text(transistor_deck(header, includes, tstep, tmax))
+        (run_dir / "agreement_wave.txt").unlink(missing_ok=True)
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
+                                    text=True, timeout=TIMEOUT_S)
+            log = result.stdout + result.stderr
+        except subprocess.TimeoutExpired:
+            log = f"ngspice ran past {TIMEOUT_S} s\n"
+        (run_dir / f"{name}.log").write_text(log)
+        if not STOPPED.search(log) and (run_dir / "agreement_wave.txt").is_file():
+            wave = read_wave(run_dir / "agreement_wave.txt")
+            if wave["time"][-1] >= 1341e-6 * (1 - 1e-6):
+                return attempt, wave
+    return len(GRIDS), None
+
+
+# ----------------------------------------------------------------------------
+# Waveform
+# ----------------------------------------------------------------------------
+
+def read_wave(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 10 or lines[0] != ["time", *WAVE_COLUMNS]:
+        raise AgreementError(f"{path} lacks the columns time {' '.join(WAVE_COLUMNS)} or its rows")
+    try:
+        data = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise AgreementError(f"{path} has a row that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(WAVE_COLUMNS) + 1:
+        raise AgreementError(f"{path} has ragged rows")
+    return {name: data[:, k] for k, name in enumerate(("time", *WAVE_COLUMNS))}
+
+
+def crossings(time, signal, threshold, rising=True):
+    above = signal > threshold
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def transistor_count(wave, cycles=CYCLES):
+    """Count of BS = 1 over the cycles from the first CLK edge after reset, and OUT1 at both ends.
+
+    BS is read in the middle of each cycle. OUT1 is read after the delay
+    from a CLK edge to BS, the median over the cycles where BS changed, so
+    both reads fall where the DAC switches.
+    """
+    time = wave["time"]
+    threshold = 0.5 * float(np.max(wave["clk"]))
+    releases = crossings(time, wave["rst_n"], threshold)
+    if len(releases) != 1:
+        raise AgreementError(f"RST_N rises {len(releases)} times, once is expected")
+    edges = crossings(time, wave["clk"], threshold)
+    edges = edges[edges > releases[0]]
+    if len(edges) < cycles + 1:
+        raise AgreementError(f"{len(edges)} CLK edges after reset, {cycles + 1} are needed")
+    edges = edges[:cycles + 1]
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    bits = (np.interp(middles, time, wave["bs"]) > threshold).astype(int)
+
+    changes = np.concatenate((crossings(time, wave["bs"], threshold), crossings(time, wave["bs"], threshold, False)))
+    delays = []
+    for change in changes:
+        before = edges[edges <= change]
+        if len(before) and change - before[-1] < 0.5 * PERIOD:
+            delays.append(change - before[-1])
+    if not delays:
+        raise AgreementError("BS never changed after a CLK edge")
+    delay = float(np.median(delays))
+    out1 = np.interp([edges[0] + delay, edges[-1] + delay], time, wave["out1"])
+    return int(bits.sum()), float(out1[1] - out1[0]), delay
+
+
+def corrected(count, out1_step, params):
+    """Count less int1's residual charge in DAC steps, which is 128 mu.
+
+    BS = 1 takes the DAC off X, so C1 charges from OUT1 into X and OUT1
+    rises: a count one too high leaves OUT1 one DAC step higher.
+    """
+    values = params.values
+    step = (model_params.DAC_B - model_params.DAC_A) * values["ip"] * PERIOD
+    return count - values["c1"] * out1_step / step
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        return 1
+
+    try:
+        params = model_params.extract(run_dir, [temp])[temp]
+        params_file = run_dir / "model.params"
+        params.write(params_file, f"benches/model_params.py at {os.environ.get('SIGNOFF_CORNER', '?')}, {temp:g} C")
+        program = compile_model(run_dir, "count")
+        log = run_model(run_dir, program, params_file, ["+cycles=128"], "model_count.log")
+        model = read_model_count(log)
+
+        attempts, wave = run_transistors(run_dir, header, netlist)
+        print(f"attempts = {attempts}")
+        if wave is None:
+            raise AgreementError("the transistor run stopped in ngspice on every time grid, see agreement_*.log")
+        count, out1_step, delay = transistor_count(wave)
+    except (OSError, subprocess.TimeoutExpired, model_params.ParamsError, ModelRunError, AgreementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    model_corrected = corrected(model["count"], model["out1_step"], params)
+    transistor_corrected = corrected(count, out1_step, params)
+    print(f"CLK to BS delay {1e9 * delay:.0f} ns; 128 mu from the block run {128 * mu_from_params(params):.3f}")
+    print(f"count_model = {model['count']}")
+    print(f"count_transistors = {count}")
+    print(f"count_diff = {model['count'] - count}")
+    print(f"corrected_model = {model_corrected:.3f}")
+    print(f"corrected_transistors = {transistor_corrected:.3f}")
+    print(f"corrected_diff = {model_corrected - transistor_corrected:.3f}")
+    return 0
+
+
+def mu_from_params(params):
+    """Bitstream average that the block run calls for, both swap and chopper states averaged."""
+    ones = [params.values[f"inet_{model_params.state_name(s, c, 1)}"] for s in (0, 1) for c in (0, 1)]
+    zeros = [params.values[f"inet_{model_params.state_name(s, c, 0)}"] for s in (0, 1) for c in (0, 1)]
+    return sum(zeros) / (sum(zeros) - sum(ones))
+
+
+def read_model_count(log):
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("count", "out1_step"):
+            try:
+                values[words[0]] = int(words[1]) if words[0] == "count" else float(words[1])
+            except ValueError:
+                raise AgreementError(f"unreadable model line: {line}") from None
+    if set(values) != {"count", "out1_step"}:
+        raise AgreementError("the model printed no count or no OUT1 step")
+    return values
+
+
+if __name__ == "__main__":
+    sys.exit(main())
