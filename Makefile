@@ -88,7 +88,8 @@ PLOT_CONVERT  ?= build/signoff/escat/spec/convert/tt_temp_25.0
 PLOT_ACCURACY ?= build/signoff/escat/spec/model_accuracy
 
 plots: $(SETUP)
-	$(PYTHON) scripts/plots.py --convert $(PLOT_CONVERT) --accuracy $(PLOT_ACCURACY) --out doc
+	$(PYTHON) scripts/plots.py --convert $(PLOT_CONVERT) --accuracy $(PLOT_ACCURACY) \
+	    --accuracy-file model_accuracy_errors.txt --out doc
 
 # ----------------------------------------------------------------------------
 # Sequencer and decimator through the stock flow

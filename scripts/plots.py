@@ -32,11 +32,19 @@ class PlotError(ValueError):
 # ----------------------------------------------------------------------------
 
 def read_error_table(path, column):
-    """A whitespace table whose header names temp_c and the error column."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    """A whitespace table whose header names temp_c and the error column.
+
+    The header may be a comment line that ends in a note in parentheses,
+    as model_accuracy writes it.
+    """
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    heads = [index for index, line in enumerate(lines) if "temp_c" in line.lstrip("#").split()]
+    if not heads:
+        raise PlotError(f"{path} has no temp_c column")
+    header = lines[heads[0]].lstrip("#").split("(")[0].split()
+    lines = [lines[heads[0]]] + [line for line in lines[heads[0] + 1:] if not line.startswith("#")]
     if len(lines) < 3:
         raise PlotError(f"{path} holds fewer than two temperatures")
-    header = lines[0].split()
     if "temp_c" not in header or column not in header:
         raise PlotError(f"{path} has no temp_c or {column} column")
     try:

@@ -81,3 +81,13 @@ def test_conversion_plot_is_small(tmp_path):
 def test_main_fails_without_a_wave(tmp_path, capsys):
     assert plots.main(["--convert", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
     assert "0 files" in capsys.readouterr().err
+
+
+def test_error_table_with_a_comment_header(tmp_path):
+    path = tmp_path / "model_accuracy_errors.txt"
+    path.write_text("# temp_c  word  reading_c  error_c (model, precise mode, trimmed at 25 C)\n"
+                    "    125  12068921   125.0823  -0.0582\n    -40   5035056   -39.8580    0.0597\n"
+                    "     25   8718421    25.1052    0.0000\n")
+    temp, error = plots.read_error_table(path, "error_c")
+    assert list(temp) == [-40.0, 25.0, 125.0]
+    assert list(error) == [0.0597, 0.0, -0.0582]

@@ -7,20 +7,19 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 ## 1 Block diagram
 
 ```
- VDDD domain           VDD domain (2.5 to 3.6 V)
- CLK   ──► lshift_up ─┐
- RST_N ──► lshift_up ─┼─► ctrl ──► CH/CHB, CLKH, SWH/SWHB, RSTH/RSTHB
- SWAP  ──► lshift_up ─┘
-                       bias ──► IB_A1, IB_A2, IB_INT2, VREF = VDD/2
-
-                       frontend (drawn): 14 cascoded PMOS units on VG
-                         1 unit  ──► low branch  (R1 + npn group, A or B by SWH)
-                         7 units ──► high branch (R1 + npn group, B or A by SWH)
-                         6 units ──► DAC: steered by BSH to X or to the dumper ──► X ◄── R2 to VSS
-                       biasamp (A1, chopped by CH): VR1 − VBEH ──► VG
-
-                       int1 (A2, C1 = 50 pF) ──► int2 (R_in, C2 + R_z) ──► comp ──► BSH
- BS    ◄── lshift_dn ◄──────────────────────────────────────────────────────────┘
+ VDDD domain                          VDD domain (2.5 to 3.6 V)
+ CLK, RST_N ──┬──────────────────────► lshift_up ──► ctrl ──► CH/CHB, CLKH, SWH/SWHB, RSTH/RSTHB
+              │                 SWAP ► lshift_up ──┘
+ RANGE ──► escat_dig ───────────┘      bias ──► IB_A1, IB_A2, IB_INT2, VREF = VDD/2
+           sequencer, sinc²
+ DOUT ◄──  decimator ◄── BS ◄──┐       frontend (drawn): 14 cascoded PMOS units on VG
+ DONE ◄──                      │         1 unit  ──► low branch  (R1 + npn group, A or B by SWH)
+                               │         7 units ──► high branch (R1 + npn group, B or A by SWH)
+                               │         6 units ──► DAC: steered by BSH to X or to the dumper ──► X ◄── R2 to VSS
+                               │       biasamp (A1, chopped by CH): VR1 − VBEH ──► VG
+                               │
+                               │       int1 (A2, C1 = 50 pF) ──► int2 (R_in, C2 + R_z) ──► comp ──► BSH
+                               └────── lshift_dn ◄─────────────────────────────────────────────────┘
 ```
 
 ## 2 Results
@@ -57,19 +56,20 @@ Every block's shortest bench was also run once, outside CI, at four crossings of
 
 ## 3 Pins
 
-The macro's pins are listed below.
+The macro is escat_afe, the analog half, and escat_dig, the logic half, joined by SWAP and BS. Its pins are listed below, and doc/datasheet.rst gives their timing.
 
-| Pin   | Domain | Direction | Function |
-|-------|--------|-----------|----------|
-| VDD   | 2.5 to 3.6 V | supply | analog supply |
-| VDDD  | 1.2 V ± 10 % | supply | logic supply of the pin buffers |
-| VSS   | 0 V    | supply | ground |
-| CLK   | VDDD   | input  | 100 kHz modulator clock. Its level is A1's chopper state, and the comparator strobes on its rising edge. |
-| RST_N | VDDD   | input  | Low holds the loop at its operating point. Counting starts at the first rising CLK edge after RST_N rises. |
-| SWAP  | VDDD   | input  | Selects which npn group carries the low current. Toggle it every 64 cycles. |
-| BS    | VDDD   | output | Bitstream, valid for the whole cycle after each rising CLK edge. High while RST_N is low. |
+| Pin        | Domain | Direction | Function |
+|------------|--------|-----------|----------|
+| VDD        | 2.5 to 3.6 V | supply | analog supply |
+| VDDD       | 1.2 V ± 10 % | supply | supply of escat_dig and of the pin level shifters |
+| VSS        | 0 V    | supply | ground |
+| CLK        | VDDD   | input  | 100 kHz modulator clock. Its level is A1's chopper state, and the comparator strobes on its rising edge. |
+| RST_N      | VDDD   | input  | Low holds the loop at its operating point and clears escat_dig. Counting starts at the first rising CLK edge after RST_N rises. |
+| RANGE      | VDDD   | input  | 0 for fast conversions (a result every 128 cycles), 1 for precise ones (every 1024). A change restarts the window. |
+| DOUT[23:0] | VDDD   | output | bitstream average μ as an unsigned fraction of 2^24 |
+| DONE       | VDDD   | output | high for one cycle with each result of a full window |
 
-The CLK duty cycle must be 50 % within 0.5 %, because A1's residual offset is its raw offset times the duty error.
+Inside the macro, escat_dig drives SWAP, which selects the npn group that carries the low current and toggles every 64 cycles, and takes BS, which holds the comparator's decision for the whole cycle after each rising CLK edge and is high while RST_N is low. CLK high and low times must differ by at most 50 ns, because A1's residual offset is its raw offset times the duty error.
 
 ## 4 Operation
 
@@ -95,7 +95,7 @@ The project is judged by `signoff`, the sign-off tool installed on this machine,
 
 | Configuration | Kind | Contents |
 |---------------|------|----------|
-| signoff/escat.toml | models | every block, every bench and two circuit faults; the core as extracted |
+| signoff/escat.toml | models | every block, every bench, the model and the logic, three circuit faults and one logic fault; the core as extracted |
 | signoff/escat_core.toml | analog | the drawn core: DRC, LVS, extraction, headroom on the extracted netlist, and one layout fault |
 | signoff/escat_crossed.toml | models | the project's own rows at the crossed corners: the bias amplifier gain where its bench was mended |
 
@@ -103,7 +103,7 @@ The benches are listed below.
 
 | Bench | Deck | Figures |
 |-------|------|---------|
-| convert | benches/convert.sp, then benches/convert_post.py | error_c, readout_error_c, mu, int1_swing_v |
+| convert | benches/convert_run.py (command) runs benches/convert.sp with escat_dig in the loop, then benches/convert_post.py | error_c, readout_error_c, word, mu, int1_swing_v |
 | supply | benches/supply.sp | idd_ua |
 | startup | benches/startup.sp | bias_ready_us, ptat_ready_us |
 | loops | benches/loops.sp | frontend_pm_deg, int1_pm_deg, int2_pm_deg |
@@ -115,11 +115,15 @@ The benches are listed below.
 | dac_charge | benches/dac_charge.sp | charge_error_pct, the DAC charge that the switch edges lose or add, no row |
 | bias_ramps | benches/bias_ramps.sp | 100 ms ramp and brown-out without the clock, recorded in doc/notes/bias-static-startup.md |
 | int1_range | benches/int1_range.sp | A2's output range, recorded in doc/notes/int1-reset-release-glitch.md |
-| convert_segments | benches/convert_segments.py (command) | the conversion in restartable segments, the stand-in for runs that ngspice stops |
+| model_accuracy | benches/model_accuracy.py (command) | inaccuracy_c, the signed worst trimmed error of the model in precise mode |
+| model_noise | benches/model_noise.py (command) | fast_rms_c, precise_rms_c |
+| model_agreement | benches/model_agreement.py (command) | count_diff, and the corrected counts of both runs |
+| logic_bench | benches/logic_bench.py (command) runs benches/logic_bench.sv in Icarus | failures, unknown_outputs |
+| logic_flow | benches/logic_flow.py (command) runs flow/escat_dig/run.sh | setup_slack_ns, hold_slack_ns, route_violations |
 
 The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
 
-Three faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, and one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS. The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
+Five faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS, and a RANGE change that leaves the window sum running (tests/faults/decimator_range_sum.patch) is caught by logic_bench. One high-branch unit left out of the front end (tests/faults/missing_high_unit.patch) is aimed at the inaccuracy row, which the design misses without it, so its catch shows only that the row fails (signoff/pending). The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
 
 ## 7 Use
 
@@ -130,6 +134,8 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make layout`, `make extract` and `make layout-picture` draw the core, extract it, and redraw doc/escat_frontend_layout.png.
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
+- `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
+- `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
 In the last CI run (a fresh clone with an empty HOME, on commit 'make check prints signoff/pending...') the 128-cycle conversion took 326 to 454 s of wall time with the 8 cores shared by eight runs, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 21 min 29 s of wall time and 143 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 17.5 minutes and its faults 2.0 minutes. Every run took at most a third of its bench's time-out. The run before it, on commit 'DAC switch lines rise through quarter-strength pull-ups...', took 22 min 59 s and printed the same figures.
 
@@ -141,9 +147,12 @@ The repository is laid out as follows.
 |------|----------|
 | spice/ | one subcircuit a block, and the top escat_afe |
 | layout/ | klayout.db script of the front-end core, and the script that adds selft=0 to its extraction |
-| benches/ | ngspice testbenches and the segmented conversion |
+| model/ | real-number model of the modulator loop |
+| rtl/ | escat_dig, the sequencer and sinc² decimator |
+| flow/ | stock OpenROAD flow settings and script of escat_dig |
+| benches/ | ngspice testbenches, the model and logic benches, and their measurements |
 | escat/ | readout package: bitstream decoding, linearizer and trim |
-| scripts/ | linearizer fit, crossed-corner runs |
+| scripts/ | linearizer fit, crossed-corner runs, datasheet curves |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests of the readout package, test cases and planted faults |
-| doc/ | design review, crossed corners, design notes, layout picture |
+| doc/ | datasheet, design review, crossed corners, design notes, pictures |
