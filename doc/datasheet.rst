@@ -169,11 +169,11 @@ with the front-end core as extracted from its layout.
 The table below holds every row of the specification with its limit, the
 figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
-estimated wire loads and the front-end core extracted. "CI" is the run of
-``make check`` on the commit 'make check prints signoff/pending', and
-"convert with escat_dig" is the set of ``signoff sim`` runs of the
-conversion with the decimator in the loop listed in 4.1. Rows whose bench
-does not exist yet read "see the final CI run".
+estimated wire loads and the front-end core extracted, and "model" means
+the real-number model fed by block runs of those schematics. "CI" is the
+run of ``make check`` in a fresh clone on the commit 'CI installs Icarus
+when the machine lacks it'. A row that is not met stands in
+signoff/pending with its cause.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +184,16 @@ does not exist yet read "see the final CI run".
      - Figure
      - Source
      - Run
-   * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V
-       (inaccuracy)
+   * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V (inaccuracy)
      - ±2.0 °C at 3σ
-     - see the final CI run
+     - -1.82 to +1.99 °C at tt, -2.33 to +1.14 °C at slow_cold, -1.11 to +2.07 °C at fast_hot (mean ± 3σ of 30 samples); not met at slow_cold and fast_hot
      - model
-     - model_accuracy
+     - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
      - at most 0.1 °C rms
-     - see the final CI run
-     - model
-     - model_noise
+     - 0.065 °C at tt, 0.045 °C at slow_cold, 0.101 °C at fast_hot; not met at fast_hot
+     - model, thermal part estimated from .noise
+     - CI, model_noise
    * - Bias amplifier DC gain (bias_amp_gain)
      - at least 70 dB
      - 111.5 to 117.4 dB
@@ -202,14 +201,14 @@ does not exist yet read "see the final CI run".
      - CI, bias_amp_ac at tt, slow_cold, fast_hot
    * - Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset)
      - ±50 µV at 3σ of 20 runs
-     - -12.7 µV (mean − 3σ)
+     - -12.7 to +7.2 µV (mean ± 3σ)
      - schematic
      - CI, bias_amp_offset at slow_cold, 20 samples
    * - Headroom of the front-end current sources at 2.5 V (headroom)
      - at least 100 mV in 30 of 30 runs
      - 191.8 to 430.7 mV in 60 of 60 runs
      - extracted
-     - CI, headroom at slow_cold and fast_hot, in both configurations
+     - CI, headroom at slow_cold and fast_hot
    * - Supply current at 3.3 V, 27 °C (supply_current)
      - at most 100 µA
      - 27.4 µA
@@ -217,19 +216,19 @@ does not exist yet read "see the final CI run".
      - CI, supply at tt
    * - Model against transistors, counts over 128 cycles (model_agreement)
      - ±2 counts
-     - see the final CI run
-     - model
-     - model_agreement
+     - 0 at tt, 0 at slow_cold, +1 at fast_hot
+     - model against schematic
+     - CI, model_agreement
    * - Untrimmed reading at tt (conversion_tt)
      - ±1.0 °C at -40, 25, 125 °C
      - +0.08, +0.16, +0.09 °C
      - schematic
-     - convert with escat_dig at tt
+     - CI, convert at tt
    * - Reading against the front end's own reading (conversion)
      - ±1.0 °C at -40, 25, 125 °C, every corner
-     - -0.40 to -0.01 °C in eight runs, the ninth stopped (4.1)
+     - -0.40 to -0.01 °C in nine runs
      - schematic
-     - convert with escat_dig
+     - CI, convert at every corner (4.1)
    * - I_P loop phase margin (frontend_loop_phase_margin)
      - at least 45°
      - 73.6 to 74.5°
@@ -257,39 +256,49 @@ does not exist yet read "see the final CI run".
      - CI, startup at 2.5 and 3.6 V, every corner
    * - Self-checking decimator bench, both ranges (logic_bench)
      - 0 failures
-     - see the final CI run
-     - logic
-     - logic_bench
+     - 0
+     - logic (Icarus)
+     - CI, logic_bench
    * - Outputs unknown after reset (logic_reset)
      - 0 outputs
-     - see the final CI run
-     - logic
-     - logic_bench
+     - 0
+     - logic (Icarus)
+     - CI, logic_bench
    * - Setup slack, slow and fast corners, 5 % derate (logic_setup_slack)
      - at least 0 ns
-     - see the final CI run
-     - logic
-     - logic_flow
+     - 7997.98 ns
+     - routed logic (OpenROAD)
+     - CI, logic_flow
    * - Hold slack, slow and fast corners, 5 % derate (logic_hold_slack)
      - at least 0 ns
-     - see the final CI run
-     - logic
-     - logic_flow
+     - 0.132 ns
+     - routed logic (OpenROAD)
+     - CI, logic_flow
    * - Violations after detailed routing (logic_route)
      - 0 violations
-     - see the final CI run
-     - logic
-     - logic_flow
+     - 0
+     - routed logic (OpenROAD)
+     - CI, logic_flow
    * - Precise-mode resolution, stretch (resolution_precise)
      - at most 0.02 °C rms
-     - see the final CI run
-     - model
-     - model_noise
+     - 0.063 °C at tt, 0.045 °C at slow_cold, 0.097 °C at fast_hot; not met
+     - model, thermal part estimated from .noise
+     - CI, model_noise
    * - Inaccuracy after trim, stretch (inaccuracy_stretch)
      - ±1.0 °C at 3σ
-     - see the final CI run
+     - as inaccuracy above; not met
      - model
-     - model_accuracy
+     - CI, model_accuracy
+
+The model's trimmed error is mostly a gain error in X. Its spread comes
+from the DAC units against the low-branch unit and from R2 against R1,
+which spread 0.54 % (σ) where the plan allowed 0.3 %
+(doc/notes/inaccuracy-mirror-match.md). The fast-mode noise estimate
+holds A1's flicker noise as if it were not chopped
+(doc/notes/noise-estimate-chopper.md). The counts of the model and the
+transistors, each corrected by the first integrator's residual charge,
+differ by +0.17 at tt, +0.28 at slow_cold and -0.004 at fast_hot against
+the project's goal of ±0.1 (doc/notes/agreement-corrected-count.md).
 
 4.1 Conversions with the decimator in the loop
 ----------------------------------------------
@@ -298,13 +307,12 @@ Each conversion ramps the supplies with RST_N low, releases it and runs
 the whole macro, escat_dig included, until the first fast result. escat_dig
 runs in Icarus inside ngspice. CLK, RST_N and RANGE = 0 reach it from the
 bench's sources and BS from the macro's own pin, through bridges at
-VDDD/2, and SWAP goes back to the macro through 10 ns edges and 1 kΩ. The reading is DOUT of the first DONE through the
-linearizer with its nominal coefficients. It is compared with the true
-temperature (error) and with the reading that the same run's V_BEH over
-the low-branch R1 drop calls for under the decimator's own window (readout
-error). The table gives every run made so far, each a ``signoff sim`` of
-the convert bench with the front-end core extracted. CPU-s is the user
-time of the whole command, and the error at slow_cold and fast_hot is
+VDDD/2, and SWAP goes back to the macro through 10 ns edges and 1 kΩ.
+The reading is DOUT of the first DONE through the linearizer with its
+nominal coefficients. It is compared with the true temperature (error)
+and with the reading that the same run's V_BEH over the low-branch R1 drop
+calls for under the decimator's own window (readout error). The table
+gives the nine runs of the CI run. The error at slow_cold and fast_hot is
 shown for reference only, because the linearizer's nominal coefficients
 hold at tt.
 
@@ -315,100 +323,79 @@ hold at tt.
      - Temp (°C)
      - DOUT
      - μ
-     - Reading (°C)
      - Error (°C)
      - Readout error (°C)
      - OUT1 swing (V)
-     - CPU-s
    * - tt
      - -40
      - 5,030,656
      - 0.29985
-     - -39.92
      - +0.08
      - -0.11
      - 0.45
-     - 504
    * - tt
      - 25
      - 8,720,896
      - 0.51981
-     - 25.16
      - +0.16
      - -0.06
      - 0.55
-     - 488
    * - tt
      - 125
      - 12,069,120
      - 0.71938
-     - 125.09
      - +0.09
      - -0.24
      - 0.67
-     - 473
    * - slow_cold
      - -40
      - 4,970,496
      - 0.29627
-     - -40.75
      - -0.75
      - -0.01
      - 0.37
-     - 399
    * - slow_cold
      - 25
      - 8,662,272
      - 0.51631
-     - 23.85
      - -1.15
      - -0.01
      - 0.39
-     - 394
    * - slow_cold
      - 125
      - 12,002,048
      - 0.71538
-     - 122.45
      - -2.55
      - -0.40
      - 0.58
-     - 450
    * - fast_hot
      - -40
-     - stopped at 1015 µs
-     -
-     -
-     -
-     -
-     -
-     - 400
+     - 5,060,608
+     - 0.30164
+     - +0.50
+     - -0.18
+     - 0.60
    * - fast_hot
      - 25
      - 8,753,664
      - 0.52176
-     - 25.90
      - +0.90
      - -0.15
      - 0.81
-     - 399
    * - fast_hot
      - 125
      - 12,110,336
      - 0.72183
-     - 126.73
      - +1.73
      - -0.14
      - 1.02
-     - 414
 
-The run at fast_hot, -40 °C stopped with "timestep too small" on the
-rising CLK edge at 1015 µs. The same netlist with SWAP from a source and
-no logic ran to the end, so the bridges and the co-simulation moved the
-time grid onto a failing edge, the kind of stop that
-doc/notes/modulator-timestep.md records for this circuit. In every finished run the word that the fast
-window makes of the sampled bits equalled DOUT, DONE rose on edge 127,
-and μ stayed between 0.296 and 0.722.
+ngspice stopped the run at fast_hot, -40 °C with "timestep too small" on
+the rising CLK edge at 1015 µs, as it did before the CI run. The bench
+then ran the whole conversion again from the supply ramp on another time
+grid, which finished (doc/notes/convert-logic-in-loop.md). In every run
+DONE rose on edge 127, the word that the fast window makes of the sampled
+bits equalled DOUT, and μ stayed between 0.296 and 0.722.
 
 5 Timing
 ========
@@ -499,9 +486,15 @@ SWAP from the sequencer and DONE of the first fast result.
    Conversion at tt, 25 °C with escat_dig in the loop (signoff sim of the
    convert bench, schematic with the front-end core extracted).
 
-The error after trim against temperature over corners and samples will be
-drawn by ``make plots`` from the model_accuracy runs of the final CI run.
-No such run exists yet.
+The error after trim against temperature is drawn below from every
+model_accuracy run of the CI run, 30 samples at each corner.
+
+.. figure:: escat_accuracy.png
+   :alt: trimmed error of the model against temperature
+
+   Trimmed error of the model in precise mode against temperature, 30
+   mismatch samples at each of tt, slow_cold and fast_hot (model_accuracy
+   in the CI run).
 
 The front-end core is shown below, drawn by ``make layout-picture``.
 

@@ -24,33 +24,34 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 
 ## 2 Results
 
-The table below gives every row of the specification and the figure that the last CI run of `make check` printed (signoff run of signoff/escat.toml and signoff/escat_core.toml, fixed seeds). "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist, so the headroom rows and every whole-circuit figure include the core's extracted wiring. The modulator model and the logic do not exist yet.
+The table below gives every row of the specification and the figure that the last CI run of `make check` printed (signoff run of the three configurations, fixed seeds). doc/datasheet.rst holds the same table with the runs that made each figure. "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist. "Model" means the real-number model fed by block runs of those netlists at the same corner and sample.
 
-| Row | Limit | Result | Source | Run |
-|-----|-------|--------|--------|-----|
-| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.06, +0.22, -0.17 °C | schematic, core extracted | convert at tt |
-| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.49 to +0.04 °C in nine runs | schematic, core extracted | convert at tt, slow_cold, fast_hot, all nine finished |
-| Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic, core extracted | supply at tt |
-| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic, core extracted | bias_amp_ac at tt, slow_cold, fast_hot |
-| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -12.7 µV (mean - 3σ), 20 samples | schematic, core extracted | bias_amp_offset at slow_cold, mismatch |
-| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 191.8 to 430.7 mV in 60 of 60 runs | extracted | headroom at slow_cold and fast_hot, mismatch, in both configurations |
-| I_P loop phase margin (frontend_loop_phase_margin) | at least 45° | 73.6 to 74.5° | schematic, core extracted | loops at tt, slow_cold, fast_hot |
-| A2 phase margin (integrator1_phase_margin) | at least 45° | 67.6 to 71.0° | schematic | loops |
-| int2 OTA phase margin (integrator2_phase_margin) | at least 45° | 90.8 to 92.4° | schematic | loops |
-| Bias start-up (bias_startup) | at most 200 µs | 10 to 20 µs | schematic, core extracted | startup at 2.5 and 3.6 V, every corner |
-| I_PTAT start-up (frontend_startup) | at most 200 µs | 10 to 20 µs | schematic, core extracted | startup at 2.5 and 3.6 V, every corner |
-| Inaccuracy after one-point trim (inaccuracy) | ±2.0 °C at 3σ | not built | model | pending |
-| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | not built | model | pending |
-| Model against transistors (model_agreement) | ±2 counts | not built | model | pending |
-| Logic bench, reset, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | logic | pending |
+| Row | Limit | Result | Source |
+|-----|-------|--------|--------|
+| Inaccuracy after one-point trim (inaccuracy) | ±2.0 °C at 3σ | -1.82 to +1.99 °C at tt, -2.33 to +1.14 °C at slow_cold, -1.11 to +2.07 °C at fast_hot, 30 samples each; **not met** | model |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.065, 0.045 and 0.101 °C at tt, slow_cold, fast_hot; **not met** at fast_hot | model, thermal part from .noise |
+| Model against transistors (model_agreement) | ±2 counts | 0, 0 and +1 count | model against schematic |
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.08, +0.16, +0.09 °C | schematic |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.40 to -0.01 °C in nine runs | schematic |
+| Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic |
+| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic |
+| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -12.7 to +7.2 µV (mean ± 3σ) | schematic |
+| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 191.8 to 430.7 mV in 60 of 60 runs, in both configurations | extracted |
+| Loop phase margins (I_P loop, A2, int2) | at least 45° | 73.6 to 74.5°, 67.6 to 71.0°, 90.8 to 92.4° | schematic |
+| Bias and I_PTAT start-up | at most 200 µs | 10 to 20 µs | schematic |
+| Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0, 0 | logic in Icarus |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7997.98 ns, 0.132 ns | routed logic |
+| Violations after detailed routing (logic_route) | 0 | 0 | routed logic |
+| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.063, 0.045 and 0.097 °C; not met | model |
+| Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
-The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml).
+The inaccuracy misses its row at slow_cold and fast_hot because the DAC units against the low-branch unit and R2 against R1 spread 0.54 % (σ) where the plan allowed 0.3 % (doc/notes/inaccuracy-mirror-match.md). The fast-mode noise estimate at fast_hot holds A1's flicker noise as if the chopper did not move it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors agree, but the counts corrected by the first integrator's residual charge differ by +0.17 and +0.28 at tt and slow_cold against the project's goal of ±0.1 (doc/notes/agreement-corrected-count.md). All three stand in signoff/pending.
 
-The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset, runs the whole macro for 128 cycles with SWAP toggled at cycle 64 and weights the bitstream with a 128-cycle triangular window. The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run (readout_error_c). In the same runs μ stayed between 0.29 and 0.72 and the first integrator's output at least 0.3 V inside A2's output range, from the reset release on (doc/notes/int1-reset-release-glitch.md).
+The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
 
-The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs. Before, both switches of every unit were fully on for about 100 ns at each change of BS and joined X to the dumper, which sits up to 67 mV below X while BS = 0; benches/dac_charge.sp measured that as 0.08 to 0.14 % of the DAC charge lost from X, and 0.08 % or less of either sign with the weaker pull-ups (doc/notes/conversion-hot-readout.md).
+The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset and runs the whole macro with escat_dig in the loop through ngspice's d_cosim, so SWAP comes from the sequencer and the reading is the decimator's first fast word (DONE on edge 127). The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run under the same window (readout_error_c). ngspice stopped the run at fast_hot, -40 °C on a clock edge, and benches/convert_run.py ran it again from the supply ramp on another time grid, which finished (doc/notes/convert-logic-in-loop.md).
 
-The same CI conversions' waveforms put CH's t_high − t_low at 55.5 ns at slow_cold, 125 °C, over the 50 ns that the architecture holds (12 to 38 ns at the other eight); the residual-offset row is met, and the item stands in signoff/pending (doc/notes/chopper-duty-hot.md).
+The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs (doc/notes/conversion-hot-readout.md). CH's t_high − t_low is 55.5 ns at slow_cold, 125 °C, over the 50 ns that the plan holds (doc/notes/chopper-duty-hot.md).
 
 Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
 
@@ -123,7 +124,7 @@ The benches are listed below.
 
 The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
 
-Five faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS, and a RANGE change that leaves the window sum running (tests/faults/decimator_range_sum.patch) is caught by logic_bench. One high-branch unit left out of the front end (tests/faults/missing_high_unit.patch) is aimed at the inaccuracy row, which the design misses without it, so its catch shows only that the row fails (signoff/pending). The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
+Five faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS, and a RANGE change that leaves the window sum running (tests/faults/decimator_range_sum.patch) is caught by logic_bench. One high-branch unit left out of the front end (tests/faults/missing_high_unit.patch) moves the model's trimmed error by several degrees, but the inaccuracy row fails without it, so the fault is aimed at the untrimmed reading at tt (conversion_tt). The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
 
 ## 7 Use
 
