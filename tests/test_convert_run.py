@@ -34,14 +34,14 @@ def fake_ngspice(folder, outcomes):
 
 
 def test_deck_takes_header_netlist_and_grid():
-    text = convert_run.attempt_deck(DECK, "/run/header.spice", "/run/cells.spice", Path("/project"), ("17n", "0.24u"))
+    text = convert_run.attempt_deck(DECK, "run/header.spice", "run/cells.spice", Path("project"), ("17n", "0.24u"))
     lines = text.splitlines()
     assert lines[0] == "* convert: test deck"
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert ".include /project/spice/escat_afe.spice" in lines
+    assert lines[1:3] == [".include run/header.spice", ".include run/cells.spice"]
+    assert ".include project/spice/escat_afe.spice" in lines
     assert "tran 17n 1341u 0 0.24u" in lines
     assert "tran 20n" not in text
-    assert "shell iverilog -o escat_dig.vvp /project/rtl/escat_dig.sv" in lines
+    assert "shell iverilog -o escat_dig.vvp project/rtl/escat_dig.sv" in lines
 
 
 def test_first_grid_is_the_deck_own():
@@ -57,7 +57,7 @@ def test_first_grid_is_the_deck_own():
 ])
 def test_bad_decks_fail(deck):
     with pytest.raises(convert_run.ConvertRunError):
-        convert_run.attempt_deck(deck, "h", "n", Path("/project"), ("20n", "0.25u"))
+        convert_run.attempt_deck(deck, "h", "n", Path("project"), ("20n", "0.25u"))
 
 
 def test_stop_messages():
@@ -69,7 +69,7 @@ def test_stop_messages():
 def test_second_grid_after_a_stop(tmp_path, monkeypatch):
     calls = fake_ngspice(tmp_path, ["Error: timestep too small", "No. of Data Rows : 10"])
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    assert convert_run.run_attempts(DECK, "h", "n", Path("/project"), tmp_path) == 2
+    assert convert_run.run_attempts(DECK, "h", "n", Path("project"), tmp_path) == 2
     assert calls.read_text().strip() == "2"
     assert "tran 17n 1341u 0 0.24u" in (tmp_path / "convert_2.sp").read_text()
     assert "timestep too small" in (tmp_path / "convert_1.log").read_text()
@@ -79,14 +79,14 @@ def test_every_grid_stopped_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, ["timestep too small"] * 3)
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(convert_run.ConvertRunError, match="every one of 3"):
-        convert_run.run_attempts(DECK, "h", "n", Path("/project"), tmp_path)
+        convert_run.run_attempts(DECK, "h", "n", Path("project"), tmp_path)
 
 
 def test_crash_counts_as_a_stop(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, [])
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(convert_run.ConvertRunError):
-        convert_run.run_attempts(DECK, "h", "n", Path("/project"), tmp_path, grids=(("20n", "0.25u"),))
+        convert_run.run_attempts(DECK, "h", "n", Path("project"), tmp_path, grids=(("20n", "0.25u"),))
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
