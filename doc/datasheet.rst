@@ -171,8 +171,11 @@ figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
 estimated wire loads and the front-end core extracted, and "model" means
 the real-number model fed by block runs of those schematics. "CI" is the
-run of ``make check`` in a fresh clone on the commit 'CI installs Icarus
-when the machine lacks it'. A row that is not met stands in
+run of ``make check`` in a fresh clone on the commit 'Datasheet curves
+from the CI run's conversion...'. Its spec stage printed the same
+figures as a run on the commit 'CI installs Icarus when the machine
+lacks it', which was stopped in its fault stage and from which the curves
+of section 7 were drawn. A row that is not met stands in
 signoff/pending with its cause.
 
 .. list-table::

@@ -138,7 +138,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
 - `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
-In the last CI run (a fresh clone with an empty HOME, on commit 'make check prints signoff/pending...') the 128-cycle conversion took 326 to 454 s of wall time with the 8 cores shared by eight runs, over the 4 CPU-minutes that it is held to (signoff/pending, doc/notes/modulator-timestep.md). The whole of `.ci/run` took 21 min 29 s of wall time and 143 CPU-minutes on 8 cores, of which the spec stage of signoff/escat.toml took 17.5 minutes and its faults 2.0 minutes. Every run took at most a third of its bench's time-out. The run before it, on commit 'DAC switch lines rise through quarter-strength pull-ups...', took 22 min 59 s and printed the same figures.
+In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Datasheet curves from the CI run's conversion...') `.ci/run` took 62 min 56 s of wall time on 8 cores, against the 30 minutes that CI aims at (signoff/pending). The spec stage of signoff/escat.toml took 47.7 minutes, of which model_accuracy's 90 samples took about 20 (48 to 115 CPU-s a sample against the 10 s of the budget), and its faults took 15.0 minutes, most of it the three conversions under the missing-unit fault. The conversions took up to about 16 minutes with the rerun at fast_hot, -40 °C, against a 60-minute time-out. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy and fast-mode resolution rows, the corrected-count goal, the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS.
 
 ## 8 Repository
 
