@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import model_params
+from benches.convert_post import crossings
 from benches.model_run import ModelRunError, compile_model, run_model
 
 CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_int2",
@@ -96,13 +97,7 @@ def transistor_deck(header, includes, tstep, tmax):
 
 
 def transistor_includes(netlist):
-    netlist = Path(netlist)
-    text = netlist.read_text()
-    files = [str(netlist)]
-    for cell in CELLS:
-        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M):
-            files.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
-    return files + [str(Path.cwd() / "spice" / "escat_afe.spice")]
+    return model_params.netlist_includes(netlist, CELLS) + [str(Path.cwd() / "spice" / "escat_afe.spice")]
 
 
 def run_transistors(run_dir, header, netlist):
@@ -141,14 +136,6 @@ def read_wave(path):
     if data.ndim != 2 or data.shape[1] != len(WAVE_COLUMNS) + 1:
         raise AgreementError(f"{path} has ragged rows")
     return {name: data[:, k] for k, name in enumerate(("time", *WAVE_COLUMNS))}
-
-
-def crossings(time, signal, threshold, rising=True):
-    above = signal > threshold
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def transistor_count(wave, cycles=CYCLES):
