@@ -64,8 +64,14 @@ CORE_EXTRACTED := build/layout/escat_frontend.extracted.spice
 
 .PHONY: layout extract layout-picture
 
+# The kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names, so each build (signoff builds faults side by side
+# in copies of the project) takes a folder of its own.
+LAYOUT_TMP := build/layout/tmp
+
 layout:
-	$(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS)
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS)
 
 # The core's configuration names the netlist made here, and signoff extract
 # copies that in place of Magic's. Magic's own comes from a copy without it.
@@ -75,7 +81,8 @@ extract: layout
 	$(PYTHON) layout/selft_off.py build/extracted/escat_frontend.spice $(CORE_EXTRACTED)
 
 layout-picture:
-	$(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS) --png doc/escat_frontend_layout.png
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PYTHON) layout/escat_frontend.py --out $(CORE_GDS) --png doc/escat_frontend_layout.png
 
 # ----------------------------------------------------------------------------
 # Datasheet curves
