@@ -20,9 +20,13 @@
 //   v1_min, v1_max  V    OUT1 limits
 //   v2_min, v2_max  V    OUT2 limits
 //
-// Optional: +noise=FILE, one current a line in A, added to X for each cycle
-// from the first decision on; +start_v1=V and +start_v2=V, offsets from VREF
-// of both integrator outputs at the release of reset.
+// Optional: +noise=FILE, one half cycle a line from the half cycle that
+// opens at the first rising CLK edge after RST_N rises, each line four
+// currents in A into X (a1_b1 a1_b0 rest_b1 rest_b0). Each half cycle adds
+// chop * (bit ? a1_b1 : a1_b0) + (bit ? rest_b1 : rest_b0), chop being +1
+// while CLK is high and -1 while it is low; nothing after the last line.
+// +start_v1=V and +start_v2=V, offsets from VREF of both integrator outputs
+// at the release of reset.
 
 `timescale 1ns/1ps
 
@@ -46,7 +50,10 @@ module escat_modulator (
     real r2, a2_gain, a2_offset, vref, ip, c1, int2_tau, int2_zero;
     real v1_min, v1_max, v2_min, v2_max;
 
-    real noise [$];
+    real noise_a1_b1 [$];
+    real noise_a1_b0 [$];
+    real noise_rest_b1 [$];
+    real noise_rest_b0 [$];
     real start_v1, start_v2;
 
     // ------------------------------------------------------------------------
@@ -59,6 +66,7 @@ module escat_modulator (
     real v1_strobe;       // OUT1 at the latest decision
     real t_last;
     int  cycle;
+    int  half;            // half cycle since the first rising edge, -1 before it
     logic chop_held, swap_held, run_held, bit_held;
 
     function automatic int index(input logic s, input logic c, input logic b);
@@ -149,14 +157,18 @@ module escat_modulator (
 
     task automatic read_noise(input string path);
         int fd;
-        string line;
-        real value;
+        string line, rest;
+        real a1_b1, a1_b0, rest_b1, rest_b0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "escat_modulator: cannot open %s", path);
         while ($fgets(line, fd)) begin
             if (comment(line)) continue;
-            if ($sscanf(line, "%f", value) != 1) $fatal(1, "escat_modulator: unreadable noise line: %s", line);
-            noise.push_back(value);
+            if ($sscanf(line, "%f %f %f %f %s", a1_b1, a1_b0, rest_b1, rest_b0, rest) != 4)
+                $fatal(1, "escat_modulator: noise line without exactly four numbers: %s", line);
+            noise_a1_b1.push_back(a1_b1);
+            noise_a1_b0.push_back(a1_b0);
+            noise_rest_b1.push_back(rest_b1);
+            noise_rest_b0.push_back(rest_b0);
         end
         $fclose(fd);
     endtask
@@ -177,9 +189,14 @@ module escat_modulator (
     // Current into C1 from X. A2 holds X at V_BEH less its offset and
     // OUT1's excursion over its gain; R2 takes the difference from V_BEH.
     function automatic real current_x(input int k);
-        real x_shift, extra;
+        real x_shift, extra, chop;
         x_shift = -a2_offset - (v1 - vref) / a2_gain;
-        extra = (run_held && cycle > 0 && cycle <= noise.size()) ? noise[cycle - 1] : 0.0;
+        extra = 0.0;
+        if (run_held && half >= 0 && half < noise_a1_b1.size()) begin
+            chop = (chop_held === 1'b1) ? 1.0 : -1.0;
+            extra = bit_held ? chop * noise_a1_b1[half] + noise_rest_b1[half]
+                             : chop * noise_a1_b0[half] + noise_rest_b0[half];
+        end
         return inet[k] - x_shift / r2 + extra;
     endfunction
 
@@ -214,6 +231,7 @@ module escat_modulator (
         z = -start_v2 - int2_zero * start_v1;
         v2 = vref + start_v2;
         cycle = 0;
+        half = -1;
     endtask
 
     // ------------------------------------------------------------------------
@@ -248,6 +266,9 @@ module escat_modulator (
             bit_held = (v2 > vref);
             v1_strobe = v1;
             cycle = cycle + 1;
+            half = 2 * cycle - 2;
+        end else if (clk !== 1'b1 && chop_held === 1'b1 && cycle > 0) begin
+            half = 2 * cycle - 1;
         end
 
         chop_held = (clk === 1'b1);
