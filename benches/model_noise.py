@@ -8,11 +8,12 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from benches import model_params
+from benches import ideal_loop, model_params
 from benches.model_run import ModelRunError, compile_model, read_words, run_model
 from escat.linearizer import load_coefficients, mu_to_celsius
 from escat.words import WordError, mu_from_word
@@ -20,13 +21,17 @@ from escat.words import WordError, mu_from_word
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 PERIOD = 10e-6
+HALF = PERIOD / 2
 SEED = 20261219
 OFFSETS = (-20, -15, -10, -5, 0)          # C from the corner's temperature, moved inside -40 to 125
 FAST_WORDS = 24
 PRECISE_WORDS = 6
 START_SPAN = 0.2                          # V, integrator start offsets from VREF
 RPPD_TOLERANCE = 0.2
+FOLLOWER_TOLERANCE = 0.05                 # V, A1's output against V_G of the front end
+REPLICAS = 64                             # ideal-loop repeats of the bench's runs
 TIMEOUT_S = 300
+SWEEP = "dec 5 1 100k"
 
 
 class NoiseError(RuntimeError):
@@ -58,24 +63,30 @@ def resistor_deck(header):
     ])
 
 
-def noise_deck(header, includes):
-    """Current noise into X with X held at V_BEH, and A2's input noise as a follower, BS = 0."""
-    return "\n".join([
-        "* model_noise: noise into X and of A2",
+SOURCES = [
+    "Vdd   vdd   0 dc {vdd} ac 0",
+    "Vswh  swh   0 0",
+    "Vswhb swhb  0 {vdd}",
+    "Vch   ch    0 {vdd}",
+    "Vchb  chb   0 0",
+    "Vrst  rsth  0 0",
+    "Vrstb rsthb 0 {vdd}",
+]
+
+
+def frontend_deck(header, includes, bit):
+    """Noise into X with X held at V_BEH, and A1's input to X, at one BS level with CLK high."""
+    lines = [
+        f"* model_noise: noise into X at BS = {bit}",
         f".include {header}",
         *(f".include {path}" for path in includes),
-        "Vdd   vdd   0 dc {vdd} ac 0",
-        "Vswh  swh   0 0",
-        "Vswhb swhb  0 {vdd}",
-        "Vch   ch    0 {vdd}",
-        "Vchb  chb   0 0",
-        "Vbsh  bsh   0 0",
-        "Vbshb bshb  0 {vdd}",
-        "Vrst  rsth  0 0",
-        "Vrstb rsthb 0 {vdd}",
+        *SOURCES,
+        f"Vbsh  bsh   0 {{{bit}*vdd}}",
+        f"Vbshb bshb  0 {{{1 - bit}*vdd}}",
         "Xbias vdd 0 iba1 iba2 ibi2 vref escat_bias",
         "Xfe   vdd 0 vg swh swhb bsh bshb vbeh vr1 x escat_frontend",
-        "Xa1   vdd 0 vr1 vbeh vg iba1 ch chb escat_biasamp",
+        "Va1   inp   vr1 dc 0 ac 1",
+        "Xa1   vdd 0 inp vbeh vg iba1 ch chb escat_biasamp",
         "Ex    xd 0 vbeh 0 1",
         "Vpx   xd x 0",
         "Hx    nx 0 Vpx 1",
@@ -91,14 +102,57 @@ def noise_deck(header, includes):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "noise v(nx) Vdd dec 5 1 100k",
+        "op",
+        "let vbeh_op = v(vbeh)",
+        "let vg_op = v(vg)",
+        'echo "vbeh_op = $&vbeh_op"',
+        'echo "vg_op = $&vg_op"',
+        f"noise v(nx) Vdd {SWEEP}",
         "setplot noise1",
         "let current = onoise_spectrum",
-        "wrdata noise_x.txt current",
-        "noise v(out1, vbeh) Vdd dec 5 1 100k",
-        "setplot noise3",
-        "let voltage = onoise_spectrum",
-        "wrdata noise_a2.txt voltage",
+        f"wrdata noise_x_b{bit}.txt current",
+        f"ac {SWEEP}",
+        "let real_part = -real(i(vpx))",
+        "let imag_part = -imag(i(vpx))",
+        f"wrdata transfer_b{bit}.txt real_part imag_part",
+    ]
+    if bit == 0:
+        lines += [
+            f"noise v(out1, vbeh) Vdd {SWEEP}",
+            "setplot noise3",
+            "let voltage = onoise_spectrum",
+            "wrdata noise_a2.txt voltage",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def amplifier_deck(header, includes, vbeh, vg):
+    """A1 alone with CLK high, as a follower shifted to the front end's levels, noise at its input."""
+    return "\n".join([
+        "* model_noise: input noise of A1",
+        f".include {header}",
+        *(f".include {path}" for path in includes),
+        *SOURCES,
+        "Xbias vdd 0 iba1 iba2 ibi2 vref escat_bias",
+        "XMLA  iba2 iba2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
+        "XMLI  ibi2 ibi2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
+        f"Vin   inp 0 dc {vbeh:.9g} ac 1",
+        "* The feedback is noiseless and holds OUT at V_G of the front end",
+        "Efb   inn shift out 0 1",
+        f"Vsh   shift 0 {vbeh - vg:.9g}",
+        "Xa1   vdd 0 inp inn out iba1 ch chb escat_biasamp",
+        "Cout  out 0 1p",
+        ".options reltol=1e-4 gmin=1e-10",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let out_op = v(out)",
+        'echo "out_op = $&out_op"',
+        f"noise v(out) Vin {SWEEP}",
+        "setplot noise1",
+        "let voltage = inoise_spectrum",
+        "wrdata noise_a1.txt voltage",
         ".endc",
         ".end",
         "",
@@ -142,34 +196,125 @@ def check_resistor(log, temp):
     return density / expected
 
 
-def read_spectrum(path, column):
-    """Frequency and density columns of a wrdata table; every density finite and positive."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()] \
-        if Path(path).is_file() else []
-    if len(lines) < 3 or lines[0] != ["frequency", column]:
-        raise NoiseError(f"{path} lacks its frequency and {column} columns")
+def read_table(path, columns):
+    """Frequency and the named columns of a wrdata table, every value finite."""
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    if len(lines) < 3 or lines[0] != ["frequency", *columns]:
+        raise NoiseError(f"{path.name} lacks its frequency and {' and '.join(columns)} columns")
     try:
         data = np.array([[float(word) for word in words] for words in lines[1:]])
     except ValueError:
-        raise NoiseError(f"{path} has a row that is not numbers") from None
-    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
-        raise NoiseError(f"{path} holds a density that is not finite and positive")
-    return data[:, 0], data[:, 1]
+        raise NoiseError(f"{path.name} has a row that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path.name} has a short row or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0) or data[0, 0] <= 0:
+        raise NoiseError(f"{path.name} has frequencies that do not rise from above zero")
+    return data[:, 0], data[:, 1:]
 
 
-def cycle_noise(frequency, density, cycles, seed):
-    """Per-cycle mean currents whose spectrum follows the one-sided density (A/rtHz).
+def read_spectrum(path, column):
+    """Frequency and density columns of a wrdata table; every density finite and positive."""
+    frequency, data = read_table(path, [column])
+    if np.any(data[:, 0] <= 0):
+        raise NoiseError(f"{Path(path).name} holds a density that is not positive")
+    return frequency, data[:, 0]
+
+
+def read_transfer(path):
+    """Frequency and complex transfer from A1's input to the current into X."""
+    frequency, data = read_table(path, ["real_part", "imag_part"])
+    return frequency, data[:, 0] + 1j * data[:, 1]
+
+
+@dataclass
+class Spectra:
+    """One-sided densities at the corner's temperature, all on one frequency grid."""
+    frequency: np.ndarray
+    amplifier: np.ndarray          # A1 at its input, V/rtHz
+    transfer: dict                 # BS level to A1's input-to-X transfer, A/V
+    total: dict                    # BS level to the current into X, A/rtHz
+    follower: np.ndarray           # A2's input, V/rtHz
+
+    def a1_share(self, bit):
+        return self.amplifier * np.abs(self.transfer[bit])
+
+    def rest(self, bit, r2):
+        """Noise into X less A1's share, A2 through R2 added; A1's share must leave some."""
+        power = self.total[bit] ** 2 - self.a1_share(bit) ** 2
+        if np.any(power <= 0):
+            worst = self.frequency[np.argmin(power)]
+            raise NoiseError(f"A1's share exceeds the noise into X at BS = {bit} near {worst:.3g} Hz")
+        return np.sqrt(power + (self.follower / r2) ** 2)
+
+    def dac_part(self, r2):
+        """The part that reaches X only on BS = 0 cycles, from S0 - S1."""
+        power = self.rest(0, r2) ** 2 - self.rest(1, r2) ** 2
+        if np.any(power <= 0):
+            worst = self.frequency[np.argmin(power)]
+            raise NoiseError(f"the rest of the noise into X is not larger at BS = 0 than at BS = 1 near {worst:.3g} Hz")
+        return np.sqrt(power)
+
+    def gain(self, bit):
+        """A1's transfer at the lowest frequency, signed, for the sequence."""
+        return float(self.transfer[bit][0].real)
+
+
+def read_spectra(run_dir):
+    frequency, amplifier = read_spectrum(run_dir / "noise_a1.txt", "voltage")
+    transfer, total = {}, {}
+    grids = [("noise_a1.txt", frequency)]
+    for bit in (0, 1):
+        grid, total[bit] = read_spectrum(run_dir / f"noise_x_b{bit}.txt", "current")
+        grids.append((f"noise_x_b{bit}.txt", grid))
+        grid, transfer[bit] = read_transfer(run_dir / f"transfer_b{bit}.txt")
+        grids.append((f"transfer_b{bit}.txt", grid))
+    grid, follower = read_spectrum(run_dir / "noise_a2.txt", "voltage")
+    grids.append(("noise_a2.txt", grid))
+    for name, grid in grids:
+        if len(grid) != len(frequency) or not np.allclose(grid, frequency):
+            raise NoiseError(f"{name} has other frequencies than noise_a1.txt")
+    return Spectra(frequency, amplifier, transfer, total, follower)
+
+
+# ----------------------------------------------------------------------------
+# Sequences
+# ----------------------------------------------------------------------------
+
+def half_cycle_noise(frequency, density, count, seed):
+    """Half-cycle means whose spectrum follows the one-sided density (unit/rtHz).
 
     White Gaussian samples are shaped in the frequency domain. A one-sided
-    density S on samples at f_s has a variance of S f_s / 2 a sample.
+    density S on samples at 1/HALF has a variance of S/(2 HALF) a sample,
+    the variance of a half-cycle mean of white noise.
     """
     rng = np.random.default_rng(seed)
-    count = 1 << max(1, math.ceil(math.log2(cycles)))
-    bins = np.fft.rfftfreq(count, PERIOD)
+    length = 1 << max(1, math.ceil(math.log2(count)))
+    bins = np.fft.rfftfreq(length, HALF)
     shape = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density)
-    white = np.fft.rfft(rng.standard_normal(count))
-    samples = np.fft.irfft(white * shape * math.sqrt(0.5 / PERIOD), count)
-    return samples[:cycles]
+    white = np.fft.rfft(rng.standard_normal(length))
+    samples = np.fft.irfft(white * shape * math.sqrt(0.5 / HALF), length)
+    return samples[:count]
+
+
+def noise_columns(spectra, r2, count, seed):
+    """The four columns of the model's noise file: a1_b1, a1_b0, rest_b1, rest_b0."""
+    amplifier = half_cycle_noise(spectra.frequency, spectra.amplifier, count, seed)
+    rest = half_cycle_noise(spectra.frequency, spectra.rest(1, r2), count, seed + 1)
+    dac = half_cycle_noise(spectra.frequency, spectra.dac_part(r2), count, seed + 2)
+    return np.column_stack([spectra.gain(1) * amplifier, spectra.gain(0) * amplifier, rest, rest + dac])
+
+
+SHARES = {"all": (1, 1), "a1": (1, 0), "rest": (0, 1)}
+
+
+def write_noise(path, columns, share):
+    """The noise file with A1's columns, the rest's, or both."""
+    a1, rest = SHARES[share]
+    table = columns * np.array([a1, a1, rest, rest])
+    lines = [f"# {share} of the noise into X, A, one half cycle a line", "# a1_b1 a1_b0 rest_b1 rest_b0"]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -194,6 +339,37 @@ def points(corner_temp):
     return sorted(float(corner_temp + sign * abs(offset)) for offset in OFFSETS)
 
 
+def slope(mu, coefficients, step=1e-4):
+    """C per unit of mu through the linearizer."""
+    return (mu_to_celsius(mu + step, coefficients) - mu_to_celsius(mu - step, coefficients)) / (2 * step)
+
+
+def check_quantization(model, ideal, spread, mode):
+    """The model's quantization rms may not beat the ideal loop by more than two of its spreads."""
+    if model < ideal - 2 * spread:
+        raise NoiseError(f"{mode} quantization rms {model:.3e} lies below the ideal loop's {ideal:.3e} "
+                         f"by more than twice its spread {spread:.1e}: the model or the windows are wrong")
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+MODES = {"fast": (FAST_WORDS, 128, ideal_loop.FAST_RATIO), "precise": (PRECISE_WORDS, 1024, ideal_loop.PRECISE_RATIO)}
+
+
+def spectra_runs(run_dir, header, netlist):
+    includes = model_params.netlist_includes(netlist)
+    levels = {}
+    for bit in (0, 1):
+        log = run_deck(run_dir, f"noise_b{bit}", frontend_deck(header, includes, bit))
+        levels[bit] = (echoed(log, "vbeh_op"), echoed(log, "vg_op"))
+    log = run_deck(run_dir, "noise_a1", amplifier_deck(header, includes, *levels[0]))
+    if abs(echoed(log, "out_op") - levels[0][1]) > FOLLOWER_TOLERANCE:
+        raise NoiseError(f"A1 as a follower sits at {echoed(log, 'out_op'):.3f} V, not at V_G {levels[0][1]:.3f} V")
+    return read_spectra(run_dir)
+
+
 def main():
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -206,49 +382,94 @@ def main():
 
     temps = points(corner_temp)
     rng = np.random.default_rng(SEED)
+    readings = {(mode, share): [] for mode in MODES for share in (*SHARES, "quantization")}
+    mus = {mode: [] for mode in MODES}
     try:
         ratio = check_resistor(run_deck(run_dir, "rppd_noise", resistor_deck(header)), corner_temp)
-        run_deck(run_dir, "noise", noise_deck(header, model_params.netlist_includes(netlist)))
-        frequency, current = read_spectrum(run_dir / "noise_x.txt", "current")
-        frequency_a2, voltage = read_spectrum(run_dir / "noise_a2.txt", "voltage")
-        if not np.allclose(frequency, frequency_a2):
-            raise NoiseError("the two noise runs have different frequencies")
+        spectra = spectra_runs(run_dir, header, netlist)
 
-        params = model_params.extract(run_dir, temps)
+        # The front end runs at three of the five points, the others follow
+        # the quadratic through them, to keep the bench within its CPU budget.
+        params = model_params.extract(run_dir, temps, block_temps=temps[::2])
         coefficients = load_coefficients()
         program = compile_model(run_dir, "words")
-        groups = {"fast": [], "precise": []}
         for number, temp in enumerate(temps):
             values = params[temp]
-            density = np.sqrt(current ** 2 + (voltage / values.values["r2"]) ** 2)
             params_file = run_dir / f"noise_{temp:g}c.params"
             values.write(params_file, f"benches/model_params.py at {temp:g} C")
-            for mode, words, cycles in (("fast", FAST_WORDS, 128), ("precise", PRECISE_WORDS, 1024)):
-                noise_file = run_dir / f"noise_{mode}_{temp:g}c.txt"
-                sequence = cycle_noise(frequency, density, (words + 2) * cycles, SEED + 2 * number + (mode == "precise"))
-                noise_file.write_text("\n".join(f"{value:.6e}" for value in sequence) + "\n")
+            for index, (mode, (words, cycles, _)) in enumerate(MODES.items()):
+                columns = noise_columns(spectra, values.values["r2"], 2 * (words + 2) * cycles,
+                                        SEED + 8 * number + 4 * index)
                 start = rng.uniform(-START_SPAN, START_SPAN, 2)
-                plusargs = [f"+range={int(mode == 'precise')}", f"+words={words}", f"+noise={noise_file.name}",
-                            f"+start_v1={start[0]:.4f}", f"+start_v2={start[1]:.4f}"]
-                log = run_model(run_dir, program, params_file.name, plusargs, f"model_{mode}_{temp:g}c.log")
-                readings = [mu_to_celsius(mu_from_word(word), coefficients) for word in read_words(log, words)]
-                groups[mode].append(readings)
-                print(f"{mode:8s} {temp:6g} C  mean {np.mean(readings):8.3f} C  rms {np.std(readings, ddof=1):.4f} C")
+                common = [f"+range={index}", f"+words={words}", f"+start_v1={start[0]:.4f}", f"+start_v2={start[1]:.4f}"]
+                for share in (*SHARES, "quantization"):
+                    plusargs = list(common)
+                    if share in SHARES:
+                        noise_file = run_dir / f"noise_{mode}_{share}_{temp:g}c.txt"
+                        write_noise(noise_file, columns, share)
+                        plusargs.append(f"+noise={noise_file.name}")
+                    log = run_model(run_dir, program, params_file.name, plusargs, f"model_{mode}_{share}_{temp:g}c.log")
+                    mu = [mu_from_word(word) for word in read_words(log, words)]
+                    readings[mode, share].append([mu_to_celsius(value, coefficients) for value in mu])
+                    if share == "quantization":
+                        mus[mode].append(mu)
+                print(f"{mode:8s} {temp:6g} C  mean {np.mean(readings[mode, 'all'][-1]):8.3f} C  "
+                      + "  ".join(f"{share} {np.std(readings[mode, share][-1], ddof=1):.4f}"
+                                  for share in (*SHARES, "quantization")) + " C rms")
+
+        rms = {key: pooled_rms(groups) for key, groups in readings.items()}
+        quantization = {}
+        for mode, (words, cycles, ratio_n) in MODES.items():
+            centres = [float(np.mean(values)) for values in mus[mode]]
+            step_v = (model_params.DAC_B - model_params.DAC_A) * params[temps[-1]].values["ip"] * PERIOD / params[temps[-1]].values["c1"]
+            spread = START_SPAN / step_v
+            model_mu = pooled_rms(mus[mode])
+            ideal_mu, ideal_mu_spread = ideal_loop.quantization_rms(centres, ratio_n, words, spread, REPLICAS, SEED)
+            ideal_c, ideal_c_spread = ideal_loop.quantization_rms(
+                centres, ratio_n, words, spread, REPLICAS, SEED, [slope(mu, coefficients) for mu in centres])
+            quantization[mode] = (model_mu, ideal_mu, ideal_mu_spread, ideal_c, ideal_c_spread)
+        failures = []
+        for mode, (model_mu, ideal_mu, ideal_mu_spread, _, _) in quantization.items():
+            try:
+                check_quantization(model_mu, ideal_mu, ideal_mu_spread, mode)
+            except NoiseError as error:
+                failures.append(str(error))
     except (OSError, ValueError, subprocess.TimeoutExpired, model_params.ParamsError, ModelRunError,
             WordError, NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    rms = {mode: pooled_rms(values) for mode, values in groups.items()}
-    white = float(np.interp(1e3, frequency, np.sqrt(current ** 2 + (voltage / params[temps[-1]].values["r2"]) ** 2)))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    r2 = params[temps[-1]].values["r2"]
+    at_1k = lambda density: float(np.interp(1e3, spectra.frequency, density))
     print(f"points: {', '.join(f'{t:g}' for t in temps)} C, {FAST_WORDS} fast and {PRECISE_WORDS} precise words each")
-    print(f"rppd unit noise over 4kTR: {ratio:.3f}; noise into X at 1 kHz: {white:.3e} A/rtHz")
-    print("note: the thermal part is an estimate from .noise with the chopper held in one state "
-          "(ngspice has no periodic noise analysis)")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"fast_rms_c = {rms['fast']:.4f}")
-    print(f"precise_rms_c = {rms['precise']:.4f}")
+    print(f"rppd unit noise over 4kTR: {ratio:.3f}")
+    print(f"A1 input noise at 1 kHz: {at_1k(spectra.amplifier):.3e} V/rtHz; transfer to X "
+          f"{spectra.gain(0):.4e} A/V at BS = 0, {spectra.gain(1):.4e} A/V at BS = 1")
+    for bit in (0, 1):
+        print(f"noise into X at 1 kHz, BS = {bit}: total {at_1k(spectra.total[bit]):.3e}, "
+              f"A1 {at_1k(spectra.a1_share(bit)):.3e}, rest with A2 {at_1k(spectra.rest(bit, r2)):.3e} A/rtHz")
+    print("note: the thermal part is an estimate from .noise with the chopper held in one state, "
+          "because ngspice has no periodic noise analysis")
+    print(f"{'share':14s} {'fast C':>8s} {'precise C':>10s}")
+    for share in (*SHARES, "quantization"):
+        print(f"{share:14s} {rms['fast', share]:8.4f} {rms['precise', share]:10.4f}")
+    for mode, (model_mu, ideal_mu, ideal_mu_spread, ideal_c, ideal_c_spread) in quantization.items():
+        print(f"{mode} quantization: model {model_mu:.3e} mu ({rms[mode, 'quantization']:.4f} C), "
+              f"ideal loop {ideal_mu:.3e} +- {ideal_mu_spread:.1e} mu ({ideal_c:.4f} +- {ideal_c_spread:.4f} C)")
+    for mode in MODES:
+        print(f"{mode}_a1_c = {rms[mode, 'a1']:.4f}")
+        print(f"{mode}_rest_c = {rms[mode, 'rest']:.4f}")
+        print(f"{mode}_quantization_c = {rms[mode, 'quantization']:.4f}")
+        print(f"{mode}_ideal_c = {quantization[mode][3]:.4f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"fast_rms_c = {rms['fast', 'all']:.4f}")
+    print(f"precise_rms_c = {rms['precise', 'all']:.4f}")
+    if failures:
+        for failure in failures:
+            print(f"error: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
