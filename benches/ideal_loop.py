@@ -60,20 +60,23 @@ def pooled(groups):
     return np.sqrt(squares.sum(axis=-1) / (groups.shape[-1] - 1) / groups.shape[-2])
 
 
-def quantization_rms(mu, ratio, count, spread, replicas, seed, slopes=None):
-    """Pooled rms of `count` words at each mu, once a replica, each from random start states.
+def replica_words(mu, ratio, count, spread, replicas, seed):
+    """`count` words at each mu, once a replica, each run from random start states.
 
     A replica holds one run at every mu, as the model's bench does, so the
-    replicas' spread is the spread of one such measurement. slopes (C per
-    unit of mu, one a mu) turn the result into C. Returns the mean and the
-    standard deviation over the replicas.
+    spread over the replicas is the spread of one such measurement.
+    Returns words indexed by replica, mu and window.
     """
     mu = np.asarray(mu, dtype=float)
     rng = np.random.default_rng(seed)
     runs = np.tile(mu, replicas)
     starts = rng.uniform(-spread, spread, (len(runs), 2))
     bits = bitstreams(runs, starts, count * 4 * ratio)
-    values = words(bits, ratio, count).reshape(replicas, len(mu), count)
+    return words(bits, ratio, count).reshape(replicas, len(mu), count)
+
+
+def quantization_rms(values, slopes=None):
+    """Mean and standard deviation over the replicas of the pooled rms, in C with slopes (C per mu)."""
     if slopes is not None:
         values = values * np.asarray(slopes, dtype=float)[None, :, None]
     each = pooled(values)

@@ -26,6 +26,7 @@ SEED = 20261219
 OFFSETS = (-20, -15, -10, -5, 0)          # C from the corner's temperature, moved inside -40 to 125
 FAST_WORDS = 24
 PRECISE_WORDS = 6
+QUANTIZATION_WORDS = {"fast": 96, "precise": 12}
 START_SPAN = 0.2                          # V, integrator start offsets from VREF
 RPPD_TOLERANCE = 0.2
 FOLLOWER_TOLERANCE = 0.05                 # V, A1's output against V_G of the front end
@@ -388,9 +389,9 @@ def main():
         ratio = check_resistor(run_deck(run_dir, "rppd_noise", resistor_deck(header)), corner_temp)
         spectra = spectra_runs(run_dir, header, netlist)
 
-        # The front end runs at three of the five points, the others follow
-        # the quadratic through them, to keep the bench within its CPU budget.
-        params = model_params.extract(run_dir, temps, block_temps=temps[::2])
+        # The front end runs at the two ends only, and the points between take
+        # the line through them, to keep the bench within its CPU budget.
+        params = model_params.extract(run_dir, temps, block_temps=[temps[0], temps[-1]])
         coefficients = load_coefficients()
         program = compile_model(run_dir, "words")
         for number, temp in enumerate(temps):
@@ -401,9 +402,13 @@ def main():
                 columns = noise_columns(spectra, values.values["r2"], 2 * (words + 2) * cycles,
                                         SEED + 8 * number + 4 * index)
                 start = rng.uniform(-START_SPAN, START_SPAN, 2)
-                common = [f"+range={index}", f"+words={words}", f"+start_v1={start[0]:.4f}", f"+start_v2={start[1]:.4f}"]
+                common = [f"+range={index}", f"+start_v1={start[0]:.4f}", f"+start_v2={start[1]:.4f}"]
                 for share in (*SHARES, "quantization"):
-                    plusargs = list(common)
+                    # Quantization alone gets longer runs, because its
+                    # comparison with the ideal loop needs a small spread.
+                    if share == "quantization":
+                        words = QUANTIZATION_WORDS[mode]
+                    plusargs = common + [f"+words={words}"]
                     if share in SHARES:
                         noise_file = run_dir / f"noise_{mode}_{share}_{temp:g}c.txt"
                         write_noise(noise_file, columns, share)
@@ -413,21 +418,22 @@ def main():
                     readings[mode, share].append([mu_to_celsius(value, coefficients) for value in mu])
                     if share == "quantization":
                         mus[mode].append(mu)
-                print(f"{mode:8s} {temp:6g} C  mean {np.mean(readings[mode, 'all'][-1]):8.3f} C  "
-                      + "  ".join(f"{share} {np.std(readings[mode, share][-1], ddof=1):.4f}"
-                                  for share in (*SHARES, "quantization")) + " C rms")
+                print(f"{mode:8s} {temp:6g} C  mean {np.mean(readings[mode, 'all'][-1]):8.3f} C  rms "
+                      + "  ".join(f"{share} {np.std(readings[mode, share][-1], ddof=1):.5f}"
+                                  for share in (*SHARES, "quantization")) + " C")
 
         rms = {key: pooled_rms(groups) for key, groups in readings.items()}
         quantization = {}
-        for mode, (words, cycles, ratio_n) in MODES.items():
+        corner = params[temps[-1]].values
+        step_v = (model_params.DAC_B - model_params.DAC_A) * corner["ip"] * PERIOD / corner["c1"]
+        for mode, (_, _, ratio_n) in MODES.items():
             centres = [float(np.mean(values)) for values in mus[mode]]
-            step_v = (model_params.DAC_B - model_params.DAC_A) * params[temps[-1]].values["ip"] * PERIOD / params[temps[-1]].values["c1"]
-            spread = START_SPAN / step_v
-            model_mu = pooled_rms(mus[mode])
-            ideal_mu, ideal_mu_spread = ideal_loop.quantization_rms(centres, ratio_n, words, spread, REPLICAS, SEED)
-            ideal_c, ideal_c_spread = ideal_loop.quantization_rms(
-                centres, ratio_n, words, spread, REPLICAS, SEED, [slope(mu, coefficients) for mu in centres])
-            quantization[mode] = (model_mu, ideal_mu, ideal_mu_spread, ideal_c, ideal_c_spread)
+            values = ideal_loop.replica_words(centres, ratio_n, QUANTIZATION_WORDS[mode], START_SPAN / step_v, REPLICAS, SEED)
+            ideal_mu, ideal_mu_spread = ideal_loop.quantization_rms(values)
+            ideal_c, ideal_c_spread = ideal_loop.quantization_rms(values, [slope(mu, coefficients) for mu in centres])
+            # one draw against the replicas' mean, which has a spread of its own
+            spread = ideal_mu_spread * math.sqrt(1 + 1 / REPLICAS)
+            quantization[mode] = (pooled_rms(mus[mode]), ideal_mu, spread, ideal_c, ideal_c_spread)
         failures = []
         for mode, (model_mu, ideal_mu, ideal_mu_spread, _, _) in quantization.items():
             try:
@@ -452,17 +458,19 @@ def main():
               f"A1 {at_1k(spectra.a1_share(bit)):.3e}, rest with A2 {at_1k(spectra.rest(bit, r2)):.3e} A/rtHz")
     print("note: the thermal part is an estimate from .noise with the chopper held in one state, "
           "because ngspice has no periodic noise analysis")
-    print(f"{'share':14s} {'fast C':>8s} {'precise C':>10s}")
+    print("pooled rms of each run, in C; the runs with noise hold the quantization too")
+    print(f"{'share':14s} {'fast':>9s} {'precise':>9s}")
     for share in (*SHARES, "quantization"):
-        print(f"{share:14s} {rms['fast', share]:8.4f} {rms['precise', share]:10.4f}")
-    for mode, (model_mu, ideal_mu, ideal_mu_spread, ideal_c, ideal_c_spread) in quantization.items():
-        print(f"{mode} quantization: model {model_mu:.3e} mu ({rms[mode, 'quantization']:.4f} C), "
-              f"ideal loop {ideal_mu:.3e} +- {ideal_mu_spread:.1e} mu ({ideal_c:.4f} +- {ideal_c_spread:.4f} C)")
+        print(f"{share:14s} {rms['fast', share]:9.5f} {rms['precise', share]:9.5f}")
+    for mode, (model_mu, ideal_mu, spread, ideal_c, ideal_c_spread) in quantization.items():
+        print(f"{mode} quantization over {QUANTIZATION_WORDS[mode]} words: model {model_mu:.3e} mu "
+              f"({rms[mode, 'quantization']:.5f} C), ideal loop {ideal_mu:.3e} mu, spread {spread:.1e} "
+              f"({ideal_c:.5f} C, spread {ideal_c_spread:.5f}), {REPLICAS} replicas")
     for mode in MODES:
-        print(f"{mode}_a1_c = {rms[mode, 'a1']:.4f}")
-        print(f"{mode}_rest_c = {rms[mode, 'rest']:.4f}")
-        print(f"{mode}_quantization_c = {rms[mode, 'quantization']:.4f}")
-        print(f"{mode}_ideal_c = {quantization[mode][3]:.4f}")
+        print(f"{mode}_a1_c = {rms[mode, 'a1']:.5f}")
+        print(f"{mode}_rest_c = {rms[mode, 'rest']:.5f}")
+        print(f"{mode}_quantization_c = {rms[mode, 'quantization']:.5f}")
+        print(f"{mode}_ideal_c = {quantization[mode][3]:.5f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
     print(f"fast_rms_c = {rms['fast', 'all']:.4f}")
     print(f"precise_rms_c = {rms['precise', 'all']:.4f}")

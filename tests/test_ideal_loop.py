@@ -85,21 +85,27 @@ def test_words_average_to_the_input(mu):
 
 
 def test_quantization_rms_is_the_pooled_spread_of_its_words():
-    mean, spread = il.quantization_rms([0.3, 0.45], il.FAST_RATIO, 12, 0.3, 16, seed=5)
+    values = il.replica_words([0.3, 0.45], il.FAST_RATIO, 12, 0.3, 16, seed=5)
+    mean, spread = il.quantization_rms(values)
     rng = np.random.default_rng(5)
     runs = np.tile([0.3, 0.45], 16)
     starts = rng.uniform(-0.3, 0.3, (32, 2))
-    values = il.words(il.bitstreams(runs, starts, 12 * 128), il.FAST_RATIO, 12).reshape(16, 2, 12)
+    again = il.words(il.bitstreams(runs, starts, 12 * 128), il.FAST_RATIO, 12).reshape(16, 2, 12)
+    assert np.array_equal(values, again)
     each = [np.sqrt(np.mean([np.var(group, ddof=1) for group in replica])) for replica in values]
     assert mean == pytest.approx(np.mean(each))
     assert spread == pytest.approx(np.std(each, ddof=1))
     assert 1e-6 < mean < 1e-3
 
 
-def test_slopes_scale_the_result():
-    plain, _ = il.quantization_rms([0.3, 0.45], il.FAST_RATIO, 12, 0.3, 8, seed=6)
-    scaled, _ = il.quantization_rms([0.3, 0.45], il.FAST_RATIO, 12, 0.3, 8, seed=6, slopes=[500.0, 500.0])
-    assert scaled == pytest.approx(500 * plain)
+def test_slopes_scale_each_mu_on_its_own():
+    values = il.replica_words([0.3, 0.45], il.FAST_RATIO, 12, 0.3, 8, seed=6)
+    plain, _ = il.quantization_rms(values)
+    assert il.quantization_rms(values, [500.0, 500.0])[0] == pytest.approx(500 * plain)
+    low, _ = il.quantization_rms(values[:, :1])
+    high, _ = il.quantization_rms(values[:, 1:])
+    assert il.quantization_rms(values, [0.0, 1.0])[0] < high
+    assert il.quantization_rms(values, [1.0, 0.0])[0] < low
 
 
 def test_too_few_cycles_fail():
