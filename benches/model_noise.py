@@ -406,15 +406,14 @@ def main():
                 for share in (*SHARES, "quantization"):
                     # Quantization alone gets longer runs, because its
                     # comparison with the ideal loop needs a small spread.
-                    if share == "quantization":
-                        words = QUANTIZATION_WORDS[mode]
-                    plusargs = common + [f"+words={words}"]
+                    count = QUANTIZATION_WORDS[mode] if share == "quantization" else words
+                    plusargs = common + [f"+words={count}"]
                     if share in SHARES:
                         noise_file = run_dir / f"noise_{mode}_{share}_{temp:g}c.txt"
                         write_noise(noise_file, columns, share)
                         plusargs.append(f"+noise={noise_file.name}")
                     log = run_model(run_dir, program, params_file.name, plusargs, f"model_{mode}_{share}_{temp:g}c.log")
-                    mu = [mu_from_word(word) for word in read_words(log, words)]
+                    mu = [mu_from_word(word) for word in read_words(log, count)]
                     readings[mode, share].append([mu_to_celsius(value, coefficients) for value in mu])
                     if share == "quantization":
                         mus[mode].append(mu)
