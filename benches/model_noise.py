@@ -29,6 +29,8 @@ PRECISE_WORDS = 6
 QUANTIZATION_WORDS = {"fast": 96, "precise": 12}
 START_SPAN = 0.2                          # V, integrator start offsets from VREF
 RPPD_TOLERANCE = 0.2
+SPLIT_TOLERANCE = 0.1                     # A1's devices in the front end against its input noise times transfer
+SUM_TOLERANCE = 0.01                      # every device's share against the total
 FOLLOWER_TOLERANCE = 0.05                 # V, A1's output against V_G of the front end
 REPLICAS = 64                             # ideal-loop repeats of the bench's runs
 TIMEOUT_S = 300
@@ -108,10 +110,12 @@ def frontend_deck(header, includes, bit):
         "let vg_op = v(vg)",
         'echo "vbeh_op = $&vbeh_op"',
         'echo "vg_op = $&vg_op"',
-        f"noise v(nx) Vdd {SWEEP}",
+        f"noise v(nx) Vdd {SWEEP} 1",
         "setplot noise1",
         "let current = onoise_spectrum",
         f"wrdata noise_x_b{bit}.txt current",
+        "set filetype=ascii",
+        f"write devices_b{bit}.raw",
         f"ac {SWEEP}",
         "let real_part = -real(i(vpx))",
         "let imag_part = -imag(i(vpx))",
@@ -261,6 +265,68 @@ class Spectra:
         return float(self.transfer[bit][0].real)
 
 
+def read_raw(path):
+    """Names and columns of an ASCII raw file of real vectors."""
+    path = Path(path)
+    lines = path.read_text().splitlines() if path.is_file() else []
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if len(words) != points * (count + 1):
+            raise ValueError
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseError(f"{path.name} is missing or not an ASCII raw file of real vectors") from None
+    if not np.all(np.isfinite(table[:, 1:])):
+        raise NoiseError(f"{path.name} holds a value that is not finite")
+    return names, table[:, 1:]
+
+
+def device_share(names, table, prefix):
+    """Density of every device whose path starts with prefix, and of all devices together.
+
+    A device's noise sources follow its own entry as name_SOURCE, so only
+    entries that extend no other entry are summed.
+    """
+    entries = {}
+    for index, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            entries.setdefault(name.split(".", 1)[-1], index)
+    tops = [key for key in entries
+            if not any(key[:position] in entries for position, letter in enumerate(key) if letter == "_")]
+    if not tops:
+        raise NoiseError("the raw file holds no device's noise")
+    power = lambda keys: np.sum([table[:, entries[key]] ** 2 for key in keys], axis=0)
+    chosen = [key for key in tops if key.startswith(prefix)]
+    if not chosen:
+        raise NoiseError(f"no device under {prefix} in the raw file")
+    return np.sqrt(power(chosen)), np.sqrt(power(tops))
+
+
+def check_split(run_dir, spectra):
+    """A1's devices in the front end's own .noise against A1's input noise times its transfer.
+
+    Returns the largest departure over both BS levels.
+    """
+    worst = 0.0
+    for bit in (0, 1):
+        names, table = read_raw(run_dir / f"devices_b{bit}.raw")
+        if "onoise_spectrum" not in names or len(table) != len(spectra.frequency):
+            raise NoiseError(f"devices_b{bit}.raw does not hold the noise run's spectrum")
+        share, every = device_share(names, table, "xa1.")
+        total = table[:, names.index("onoise_spectrum")]
+        if np.max(np.abs(every / total - 1)) > SUM_TOLERANCE:
+            raise NoiseError(f"the devices of devices_b{bit}.raw do not add up to the noise into X")
+        departure = float(np.max(np.abs(spectra.a1_share(bit) / share - 1)))
+        if departure > SPLIT_TOLERANCE:
+            raise NoiseError(f"A1's input noise times its transfer departs {departure:.0%} from A1's devices at BS = {bit}")
+        worst = max(worst, departure)
+    return worst
+
+
 def read_spectra(run_dir):
     frequency, amplifier = read_spectrum(run_dir / "noise_a1.txt", "voltage")
     transfer, total = {}, {}
@@ -388,6 +454,7 @@ def main():
     try:
         ratio = check_resistor(run_deck(run_dir, "rppd_noise", resistor_deck(header)), corner_temp)
         spectra = spectra_runs(run_dir, header, netlist)
+        departure = check_split(run_dir, spectra)
 
         # The front end runs at the two ends only, and the points between take
         # the line through them, to keep the bench within its CPU budget.
@@ -450,6 +517,8 @@ def main():
     at_1k = lambda density: float(np.interp(1e3, spectra.frequency, density))
     print(f"points: {', '.join(f'{t:g}' for t in temps)} C, {FAST_WORDS} fast and {PRECISE_WORDS} precise words each")
     print(f"rppd unit noise over 4kTR: {ratio:.3f}")
+    print(f"A1's share from its devices in the front end's .noise against its input noise times transfer: "
+          f"within {departure:.1%}")
     print(f"A1 input noise at 1 kHz: {at_1k(spectra.amplifier):.3e} V/rtHz; transfer to X "
           f"{spectra.gain(0):.4e} A/V at BS = 0, {spectra.gain(1):.4e} A/V at BS = 1")
     for bit in (0, 1):

@@ -17,10 +17,11 @@ CASES = ROOT / "tests" / "cases" / "noise"
 PARAMS = ROOT / "tests" / "cases" / "model" / "tt_27c.params"
 R2 = 5e5
 SPECTRA = ["noise_a1.txt", "noise_a2.txt", "noise_x_b0.txt", "noise_x_b1.txt", "transfer_b0.txt", "transfer_b1.txt"]
+RAWS = ["devices_b0.raw", "devices_b1.raw"]
 
 
 def case_dir(tmp_path):
-    for name in SPECTRA:
+    for name in SPECTRA + RAWS:
         shutil.copy(CASES / name, tmp_path / name)
     return tmp_path
 
@@ -165,6 +166,57 @@ def test_garbled_spectra_fail(tmp_path, name, text):
         mn.read_spectra(directory)
 
 
+def test_device_split_of_the_known_raw_file():
+    names, table = mn.read_raw(CASES / "devices_b0.raw")
+    share, every = mn.device_share(names, table, "xa1.")
+    assert share == pytest.approx(np.full(3, 5e-12))
+    assert every == pytest.approx(np.full(3, 13e-12))
+
+
+def test_split_agrees_with_the_devices(tmp_path):
+    directory = case_dir(tmp_path)
+    assert mn.check_split(directory, mn.read_spectra(directory)) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bit, factor", [(0, 1.2), (0, 0.8), (1, 1.2)])
+def test_split_that_departs_from_the_devices_fails(tmp_path, bit, factor):
+    directory = case_dir(tmp_path)
+    spectra = mn.read_spectra(directory)
+    spectra.amplifier = spectra.amplifier * factor if bit == 0 else spectra.amplifier
+    if bit == 1:
+        spectra.transfer[1] = spectra.transfer[1] * factor
+    with pytest.raises(mn.NoiseError, match=f"BS = {bit}"):
+        mn.check_split(directory, spectra)
+
+
+def test_devices_that_miss_the_total_fail(tmp_path):
+    directory = case_dir(tmp_path)
+    text = (CASES / "devices_b1.raw").read_text().replace("1.60000000e-13", "1.20000000e-13")
+    (directory / "devices_b1.raw").write_text(text)
+    with pytest.raises(mn.NoiseError, match="add up"):
+        mn.check_split(directory, mn.read_spectra(directory))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "",
+    lambda text: text.replace("No. Points: 3", "No. Points: 4"),
+    lambda text: text.replace("8.00000000e-12", "8.0e-12x", 1),
+    lambda text: text.replace("4.00000000e-12", "nan", 1),
+    lambda text: text.rsplit("\n", 3)[0] + "\n",
+])
+def test_garbled_raw_files_fail(tmp_path, edit):
+    path = tmp_path / "devices_b0.raw"
+    path.write_text(edit((CASES / "devices_b0.raw").read_text()))
+    with pytest.raises(mn.NoiseError):
+        mn.read_raw(path)
+
+
+def test_raw_without_a1_fails():
+    names, table = mn.read_raw(CASES / "devices_b0.raw")
+    with pytest.raises(mn.NoiseError, match="no device"):
+        mn.device_share(names, table, "xa9.")
+
+
 # ----------------------------------------------------------------------------
 # Quantization check
 # ----------------------------------------------------------------------------
@@ -282,3 +334,12 @@ def test_missing_noise_file_stops_the_model(counter):
     directory, program = counter
     with pytest.raises(ModelRunError):
         run_model(directory, program, "base.params", ["+cycles=128", "+noise=absent.txt"], "absent.log")
+
+
+@pytest.mark.parametrize("name", RAWS)
+def test_missing_raw_file_fails(tmp_path, name):
+    directory = case_dir(tmp_path)
+    spectra = mn.read_spectra(directory)
+    (directory / name).unlink()
+    with pytest.raises(mn.NoiseError, match="raw"):
+        mn.check_split(directory, spectra)
