@@ -43,7 +43,7 @@ The pooled rms of every run is given in the table below, in °C. A run with nois
 | slow_cold | 0.0262    | 0.0204   | 0.0232     | 0.0192             | 0.0093       | 0.0023      | 0.0081        | 0.00011               | 63.9  |
 | fast_hot  | 0.0471    | 0.0483   | 0.0527     | 0.0460             | 0.0088       | 0.0032      | 0.0090        | 0.00030               | 72.2  |
 
-Both ranges meet the specification's resolution rows at the three corners with at least 53 % to spare. Fast mode is set by quantization, which is largest at fast_hot where dμ/dT is smallest. Precise mode is set by the rest, while A1 adds only its white noise once chopped. The device contributions of the fast_hot run, added up by a one-off script, put the rest at low frequency in the front end's PMOS devices (all of it at 1 Hz) and above a few kHz in the resistors, with the npn groups below 10 % of it, so the flicker noise of the unchopped mirror units sets the precise-mode resolution.
+Both ranges meet the specification's resolution rows at the three corners with at least 53 % to spare. Fast mode is set by quantization, which is largest at fast_hot where dμ/dT is smallest. Precise mode is set by the rest, while A1 adds only its white noise once chopped. The device contributions of the fast_hot run, added up by a one-off script, put the rest in the front end's PMOS devices at low frequency (all of it at 1 Hz and 56 % at 1 kHz) and half of it in the resistors at 100 kHz, with the npn groups at 15 % or less, so the flicker noise of the unchopped mirror units sets the precise-mode resolution.
 
 ## 4 Quantization against an ideal loop
 
