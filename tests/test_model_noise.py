@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -242,7 +243,6 @@ def counter(tmp_path_factory):
     shutil.copy(PARAMS, directory / "base.params")
     cwd = Path.cwd()
     try:
-        import os
         os.chdir(ROOT)
         program = compile_model(directory, "count")
     finally:
