@@ -47,7 +47,7 @@ Both ranges meet the specification's resolution rows at the three corners with a
 
 ## 4 Quantization against an ideal loop
 
-The quantization runs are checked against an ideal discrete-time loop with the noise transfer function (1 − 1/z)² and one-bit feedback, which holds no circuit parameter. It is run through escat_dig's windows (a sinc² of ratio 32 averaged over 64 outputs, and of 256 over 512), at the μ of each of the model's quantization runs, from start states spread over the same span in DAC steps as the model's, 64 times. The model's quantization runs are longer than the noise runs (96 fast and 12 precise words) to narrow the spread. With the 24 words of the noise runs the check failed at fast_hot, where the model read 5.94e-5 against 7.64e-5 with a spread of 5.7e-6, and the same model over 96 words read within the ideal loop's spread. The bench fails if the model's rms lies more than twice the spread of one such measurement below the ideal loop's mean.
+The quantization runs are checked against an ideal discrete-time loop with the noise transfer function (1 − 1/z)² and one-bit feedback, which holds no circuit parameter. It is run through escat_dig's windows (a sinc² of ratio 32 averaged over 64 outputs, and of 256 over 512), at the μ of each of the model's quantization runs, from start states spread over the same span in DAC steps as the model's, 64 times. The model's quantization runs are longer than the noise runs (96 fast and 12 precise words) to narrow the spread. With the 24 words of the noise runs the check failed at fast_hot, where the model read 5.94e-5 against 7.64e-5 with a spread of 5.7e-6. The bench fails if the model's rms lies more than twice the spread of one such measurement below the ideal loop's mean.
 
 The following values in μ were printed by the three runs.
 
