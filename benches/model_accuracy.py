@@ -2,6 +2,7 @@
 # model_accuracy.py  Trimmed inaccuracy of the model in precise mode
 # ============================================================================
 
+import importlib
 import os
 import resource
 import subprocess
@@ -16,7 +17,12 @@ from escat.words import WordError, mu_from_word
 TEMPS = (-40, -15, 10, 25, 50, 75, 100, 125)
 BLOCK_TEMPS = (-40, 10, 60, 125)   # front-end runs; the model's values between them are cubic
 TRIM_TEMP = 25
+TRIM_VDD = 3.3
+TT_SUPPLIES = (2.5, 3.3, 3.6)      # read at tt besides the corner's own supply
 ERROR_FILE = "model_accuracy_errors.txt"
+# A1's residual after chopping comes from a clocked run at each supply.
+# Setting this variable to "zero" leaves it out, for design comparisons.
+RESIDUAL_SWITCH = "ESCAT_A1_RESIDUAL"
 
 
 class AccuracyError(ValueError):
@@ -27,65 +33,123 @@ class AccuracyError(ValueError):
 # Trim and worst error
 # ----------------------------------------------------------------------------
 
-def trimmed_errors(readings, trim_temp=TRIM_TEMP):
-    """Error of each reading after the PTAT trim taken from the reading at trim_temp."""
-    if trim_temp not in readings:
-        raise AccuracyError(f"no reading at the trim temperature {trim_temp} C")
-    gain = trim_gain(readings[trim_temp], trim_temp)
-    return {temp: trimmed_celsius(reading, gain) - temp for temp, reading in sorted(readings.items())}
+def trimmed_errors(readings, trim_reading, trim_temp=TRIM_TEMP):
+    """Error of each reading after the PTAT trim taken from trim_reading at trim_temp.
+
+    readings maps (vdd, temp) to degrees C.
+    """
+    if trim_reading is None:
+        raise AccuracyError(f"no reading at the trim point, {trim_temp} C and {TRIM_VDD} V")
+    gain = trim_gain(trim_reading, trim_temp)
+    return {key: trimmed_celsius(reading, gain) - key[1] for key, reading in sorted(readings.items())}
 
 
 def signed_worst(errors):
-    """The error of largest magnitude, with its sign; the lower temperature wins a tie."""
+    """The error of largest magnitude with its sign and key; the first key in order wins a tie."""
     if not errors:
         raise AccuracyError("no errors to judge")
-    temp = max(sorted(errors), key=lambda t: abs(errors[t]))
-    return errors[temp], temp
+    key = max(sorted(errors), key=lambda k: abs(errors[k]))
+    return errors[key], key
+
+
+def supply_shift(readings, trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD):
+    """Reading at trim_temp from the lowest supply read, less the one at trim_vdd."""
+    supplies = sorted(vdd for vdd, temp in readings if temp == trim_temp)
+    if trim_vdd not in supplies:
+        raise AccuracyError(f"no reading at {trim_temp} C and {trim_vdd} V")
+    return readings[(supplies[0], trim_temp)] - readings[(trim_vdd, trim_temp)]
+
+
+def supplies_read(corner, corner_vdd):
+    """Supplies read from -40 to 125 C: the corner's, and at tt the whole range."""
+    supplies = set(TT_SUPPLIES) if corner == "tt" else set()
+    return sorted(supplies | {corner_vdd})
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def convert(run_dir, program, params_by_temp, coefficients):
+def residual_for(run_dir, vdd, corner_temp):
+    """A1's clocked mean input difference at vdd, or None when switched off."""
+    if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
+        return None
+    try:
+        a1_residual = importlib.import_module("benches.a1_residual")
+    except ImportError:
+        raise AccuracyError("benches/a1_residual.py is missing, so A1's residual cannot be run") from None
+    header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
+    includes = model_params.netlist_includes(os.environ["SIGNOFF_NETLIST"],
+                                             model_params.CELLS + ("escat_lshift_up", "escat_ctrl"))
+    return a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v")
+
+
+def convert(run_dir, program, vdd, params_by_temp, coefficients, temps):
     """First precise word of the model and escat_dig at each temperature, in degrees C."""
     readings, words = {}, {}
-    for temp in TEMPS:
-        params_file = run_dir / f"model_{temp:g}c.params"
-        params_by_temp[float(temp)].write(params_file, f"benches/model_params.py at {temp:g} C")
-        log = run_model(run_dir, program, params_file.name, ["+range=1", "+words=1"], f"model_{temp:g}c.log")
+    for temp in temps:
+        stem = f"model_{vdd:g}v_{temp:g}c"
+        params_file = run_dir / f"{stem}.params"
+        params_by_temp[float(temp)].write(params_file, f"benches/model_params.py at {vdd:g} V, {temp:g} C")
+        log = run_model(run_dir, program, params_file.name, ["+range=1", "+words=1"], f"{stem}.log")
         (word,) = read_words(log, 1)
-        words[temp] = word
-        readings[temp] = mu_to_celsius(mu_from_word(word), coefficients)
+        words[(vdd, temp)] = word
+        readings[(vdd, temp)] = mu_to_celsius(mu_from_word(word), coefficients)
     return readings, words
 
 
 def main():
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except (KeyError, ValueError) as error:
+        print(f"error: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
         return 1
 
+    supplies = supplies_read(corner, corner_vdd)
     try:
         coefficients = load_coefficients()
-        params = model_params.extract(run_dir, TEMPS, block_temps=BLOCK_TEMPS)
         program = compile_model(run_dir, "words")
-        readings, words = convert(run_dir, program, params, coefficients)
-        errors = trimmed_errors(readings)
-        worst, worst_temp = signed_worst(errors)
+        readings, words, residuals, trim_readings, below = {}, {}, {}, {}, None
+        order = [corner_vdd] + [vdd for vdd in supplies if vdd != corner_vdd]
+        if TRIM_VDD not in supplies:
+            order.append(TRIM_VDD)
+        for vdd in order:
+            temps = TEMPS if vdd in supplies else (TRIM_TEMP,)
+            centres = None if below is None else {temp: [vdd + value for value in pair] for temp, pair in below.items()}
+            residuals[vdd] = residual_for(run_dir, vdd, corner_temp)
+            params = model_params.extract(run_dir, temps, block_temps=BLOCK_TEMPS if vdd in supplies else None,
+                                          vdd=vdd, centres=centres, residual=residuals[vdd])
+            if below is None:
+                below = {temp: [value.gate[f"centre_s{swap}"] - vdd for swap in (0, 1)] for temp, value in params.items()}
+            got, got_words = convert(run_dir, program, vdd, params, coefficients, temps)
+            (readings if vdd in supplies else trim_readings).update(got)
+            words.update(got_words)
+        trim_reading = {**readings, **trim_readings}.get((TRIM_VDD, TRIM_TEMP))
+        errors = trimmed_errors(readings, trim_reading)
+        worst, worst_key = signed_worst(errors)
+        shift = supply_shift({**readings, **trim_readings})
     except (OSError, ValueError, subprocess.TimeoutExpired, model_params.ParamsError, ModelRunError,
             WordError, AccuracyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    lines = ["# temp_c  word  reading_c  error_c (model, precise mode, trimmed at 25 C)"]
-    lines += [f"{temp:7g}  {words[temp]:8d}  {readings[temp]:9.4f}  {errors[temp]:8.4f}" for temp in TEMPS]
+    lines = ["# vdd_v  temp_c  word  reading_c  error_c (model, precise mode, trimmed at 25 C and 3.3 V)"]
+    lines += [f"{vdd:6g}  {temp:6g}  {words[(vdd, temp)]:8d}  {readings[(vdd, temp)]:9.4f}  {errors[(vdd, temp)]:8.4f}"
+              for vdd, temp in sorted(readings)]
     (run_dir / ERROR_FILE).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    for vdd in sorted(residuals):
+        value = residuals[vdd]
+        print(f"A1 residual at {vdd:g} V: " + ("set to zero" if value is None else f"{1e6 * value:.2f} uV"))
+    if TRIM_VDD not in supplies:
+        print(f"trim reading at {TRIM_TEMP} C and {TRIM_VDD:g} V: {trim_reading:.4f} C")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"worst error at {worst_temp:g} C")
+    print(f"worst error at {worst_key[1]:g} C and {worst_key[0]:g} V")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"supply_shift_c = {shift:.4f}")
     print(f"inaccuracy_c = {worst:.4f}")
     return 0
 

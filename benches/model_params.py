@@ -12,7 +12,6 @@ from pathlib import Path
 CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_int2")
 LOOP_CELLS = ("escat_bias", "escat_int1", "escat_int2")
 AC_HZ = 1e3                # C1, and int2 below the C_F bypass
-SLOPE_DX = 0.01            # V taken off X for R2's conductance
 LIFT = 0.3                 # V on A2's output for its gain
 LIMIT_LIFT = 3.0           # V past both output limits
 LIMIT_STEP = 0.25
@@ -24,136 +23,164 @@ FAILED = re.compile(r"^\s*error|aborted|timestep too small", re.I | re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I | re.M)
 
 # ----------------------------------------------------------------------------
-# States of the front-end run
+# Opened I_P loop
 # ----------------------------------------------------------------------------
 
-# One control changes a step. The last state repeats the one before with X
-# 10 mV lower, for R2's conductance at X, which the model needs only for
-# A2's small excursions. The swap step gets the longest dwell, because the
-# I_P loop then settles onto the other npn group.
-STATES = [(0, 1, 0), (0, 1, 1), (0, 0, 1), (0, 0, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1), (1, 1, 0), (1, 1, 0)]
-TICKS_US = ((12, 0.1), (35, 0.25))    # breakpoints through the start-up, until and apart
-LOWERED = len(STATES) - 1
-# A run that stops is tried again with another supply ramp, control edge
-# and step limit, because a stop can come in the ramp or at a state's edge
-# and depends on the time grid.
-ATTEMPTS = ((10, 1.0, 1.0), (13, 2.0, 0.5), (17, 0.5, 0.7), (10, 1.5, 0.4))    # ramp, edge, step in us
-FIRST_US = 35
-DWELL_US = 10
-SWAP_DWELL_US = 25
-READ_BEFORE_US = 0.5
+# The mirror gate VG is driven on a grid of POINTS steps around a centre of
+# each swap state, and A1 is nulled by an ideal source at its input, so
+# each point is a plain DC solution. A segment holds a swap state with
+# either (chop 0, BS 0) or (chop 1, BS 1): the front end does not see the
+# chopper and A1 does not see BS, so the two segments of a swap state give
+# all four of its states on one grid, centred between the two chopper
+# states' crossings. A1's raw offset parts them by about 8 mV of VG (sigma).
+# Odd segments run VG downwards, so VG never jumps within a sweep.
+SEGMENTS = ((0, 0, 0), (0, 1, 1), (1, 1, 1), (1, 0, 0))    # swap, chop, BS
+POINTS = 9
+STEP = 0.005               # V of VG between points
+WIDE = 3                   # step multiple for the first temperature of a deck without centres, and for a retry
+COARSE = (0.6, 1.8, 0.05)  # VG below VDD for the search at the first temperature: from, to, step
+PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
+GATE_BELOW_VDD = 1.1
+# ngspice's own gmin stepping takes about 400 iterations from a cold start
+# of this circuit and 140 with a factor of 2, at every temperature tried.
+SOLVER = ".option noopiter gminfactor=2"
+QUANTITIES = (("vg", "v(vg)"), ("vr1", "v(vr1)"), ("nulled", "v(ap)"), ("vbeh", "v(vbeh)"),
+              ("ta", "v(xfe.ta)"), ("ba", "v(xfe.ba)"), ("tb", "v(xfe.tb)"), ("bb", "v(xfe.bb)"),
+              ("ipx", "i(vpx)"), ("ir1a", "i(v.xfe.vr1a)"), ("ir1b", "i(v.xfe.vr1b)"), ("vref", "v(vref)"))
 
 
 class ParamsError(RuntimeError):
     pass
 
 
-def state_name(swap, chop, bs):
-    return f"s{swap}_c{chop}_b{bs}"
+def state_name(swap, chop):
+    return f"s{swap}_c{chop}"
 
 
-def state_ends_us():
-    ends, time = [], FIRST_US
-    for index, state in enumerate(STATES):
-        if index:
-            time += SWAP_DWELL_US if state[0] != STATES[index - 1][0] else DWELL_US
-        ends.append(time)
-    return ends
+STATE_NAMES = [state_name(s, c) for s in (0, 1) for c in (0, 1)]
+STATE_QUANTITIES = ("vbeh", "drop", "r1", "k")
+SCALAR_NAMES = ("r2", "a2_gain", "a2_offset", "vref", "c1", "int2_tau", "int2_zero", "dac_a", "dac_b",
+                "v1_min", "v1_max", "v2_min", "v2_max")
+PARAM_NAMES = tuple(f"{quantity}_{state}" for state in STATE_NAMES for quantity in STATE_QUANTITIES) + SCALAR_NAMES
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def step_source(name, net, levels, scale, ramp_us, edge_us):
-    """A PWL source that ramps with the supply, then holds each state's level until its end.
+def grid_positions():
+    """Offset of each sweep point from its segment's centre, in steps, and its segment."""
+    positions = []
+    for number in range(len(SEGMENTS)):
+        steps = [index - (POINTS - 1) / 2 for index in range(POINTS)]
+        positions += [(step, number) for step in (steps if number % 2 == 0 else steps[::-1])]
+    return positions
 
-    A falling line waits for the rising one to finish. With both steering
-    switches of a unit off, its drain floated and ngspice stopped at the edge.
+
+def pwl(values):
+    return "pwl(v(u), " + ", ".join(f"{u}, {value:g}" for u, value in enumerate(values)) + ")"
+
+
+def sweep_sources(vdd):
+    """Controls of the opened loop as functions of the sweep index u."""
+    positions = grid_positions()
+    weights = [pwl([float(SEGMENTS[segment][0] == swap) for _, segment in positions]) for swap in (0, 1)]
+    centre = " + ".join(f"{weight} * v(c{swap})" for swap, weight in enumerate(weights))
+    level = {name: [SEGMENTS[segment][column] for _, segment in positions]
+             for name, column in (("swh", 0), ("ch", 1), ("bsh", 2))}
+    lines = [f"Bvg    vg    0 v = {centre} + v(scale) * {STEP:g} * {pwl([step for step, _ in positions])}"]
+    for name, levels in level.items():
+        lines.append(f"B{name:<5} {name:<5} 0 v = {vdd:g} * {pwl(levels)}")
+        lines.append(f"B{name + 'b':<5} {name + 'b':<5} 0 v = {vdd:g} * {pwl([1 - value for value in levels])}")
+    return lines
+
+
+def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
+    """Front end, A1 and bias with VG driven, X held at V_BEH, over the segments at each temperature.
+
+    centres lists, for each temperature, the gate's centre in each swap
+    state. Without them the first temperature is searched on a coarse grid
+    in the first segment and then swept on a wide grid, which centres each
+    swap state, before its own sweep; each later temperature is centred on
+    the crossings before it, moved along the slope of the two before.
     """
-    ends = state_ends_us()
-    points = [(0.0, 0.0), (ramp_us, levels[0])]
-    for index in range(1, len(levels)):
-        switch = ends[index - 1] + (edge_us if levels[index] < levels[index - 1] else 0.0)
-        points += [(switch, levels[index - 1]), (switch + edge_us, levels[index])]
-    text = " ".join(f"{time:g}u {{{scale}*{level:g}}}" for time, level in points)
-    return f"{name:<6} {net:<5} 0 PWL({text})"
-
-
-def tick_source():
-    times, time = [], 0.0
-    for until, apart in TICKS_US:
-        while time < until - 1e-9:
-            times.append(time)
-            time += apart
-    points = " ".join(f"{time:.2f}u {1e-3 * (k % 2):g}" for k, time in enumerate(times))
-    return f"Vtick  tick 0 PWL({points})"
-
-
-def state_deck(header, includes, temp, ramp_us=ATTEMPTS[0][0], edge_us=ATTEMPTS[0][1], step_us=ATTEMPTS[0][2]):
-    """Front end, A1 and bias from a supply ramp, X held at V_BEH, through every state at one temperature."""
-    swap = [state[0] for state in STATES]
-    chop = [state[1] for state in STATES]
-    bs = [state[2] for state in STATES]
-    lowered = [SLOPE_DX * (index == LOWERED) for index in range(len(STATES))]
-    ends = state_ends_us()
     lines = [
-        "* model parameters: front end and A1 at one temperature",
+        "* model parameters: front end and A1 with the I_P loop opened",
         f".include {header}",
         *(f".include {path}" for path in includes),
-        f".temp {temp:g}",
+        SOLVER,
         "",
-        "* supply and switch lines",
-        f"Vdd    vdd   0 PWL(0 0 {ramp_us}u {{vdd}})",
-        step_source("Vswh", "swh", swap, "vdd", ramp_us, edge_us),
-        step_source("Vswhb", "swhb", [1 - level for level in swap], "vdd", ramp_us, edge_us),
-        step_source("Vch", "ch", chop, "vdd", ramp_us, edge_us),
-        step_source("Vchb", "chb", [1 - level for level in chop], "vdd", ramp_us, edge_us),
-        step_source("Vbsh", "bsh", bs, "vdd", ramp_us, edge_us),
-        step_source("Vbshb", "bshb", [1 - level for level in bs], "vdd", ramp_us, edge_us),
+        "* supply, sweep index, grid scale and the gate's centre in each swap state",
+        "Vdd    vdd   0 {vdd}",
+        "Vu     u     0 0",
+        f"Vscale scale 0 {scale:g}",
+        *(f"Vc{swap}    c{swap}    0 {vdd - GATE_BELOW_VDD:g}" for swap in (0, 1)),
+        *sweep_sources(vdd),
         "",
-        "* front end and A1, X held at V_BEH",
+        "* front end and A1, A1 nulled at its input, X held at V_BEH",
         "Xbias  vdd 0 iba1 iba2 ibi2 vref escat_bias",
         "Xfe    vdd 0 vg swh swhb bsh bshb vbeh vr1 x escat_frontend",
-        "Xa1    vdd 0 vr1 vbeh vg iba1 ch chb escat_biasamp",
+        "Xa1    vdd 0 ap vbeh ao iba1 ch chb escat_biasamp",
+        "Ea     ap vbeh vg ao 1",
         "XMLA   iba2 iba2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
         "XMLI   ibi2 ibi2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
         "Ex     xf 0 vbeh 0 1",
-        step_source("Vlow", "xf xl", lowered, "1", ramp_us, edge_us).replace(" xf xl 0 ", " xf xl "),
-        "Vpx    xl x 0",
+        "Vpx    xf x 0",
         "",
-        "* The npn stopped runs with \"timestep too small\" near zero current",
-        "* in the ramp when the steps there were left to the solver.",
-        tick_source(),
-        "Rtick  tick 0 1k",
-        "",
-        "* From a ramp every sample starts without a search for the operating",
-        "* point, which failed in mismatch samples. reltol 1e-3 read within 0.2 uV",
-        "* and 6 ppm of the currents at 1e-4.",
-        ".option method=gear reltol=1e-3 itl4=100 gmin=1e-10",
-        ".save v(vbeh) v(xfe.ta) v(xfe.ba) v(xfe.tb) v(xfe.bb) i(vpx) v(vref)",
         ".control",
-        f"tran 1u {ends[-1]:g}u 0 {step_us:g}u",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
     ]
-    for index, end in enumerate(ends):
-        at = f"at={end - READ_BEFORE_US:g}u"
-        lines += [f"meas tran vbeh{index} find v(vbeh) {at}",
-                  f"meas tran ta{index} find v(xfe.ta) {at}",
-                  f"meas tran ba{index} find v(xfe.ba) {at}",
-                  f"meas tran tb{index} find v(xfe.tb) {at}",
-                  f"meas tran bb{index} find v(xfe.bb) {at}",
-                  f"meas tran ipx{index} find i(vpx) {at}",
-                  f"meas tran vref{index} find v(vref) {at}"]
+    vectors = " ".join(probe for _, probe in QUANTITIES)
+    last = len(SEGMENTS) * POINTS - 1
+    segments = range(len(SEGMENTS))
+    pairs = {swap: [n for n, state in enumerate(SEGMENTS) if state[0] == swap] for swap in (0, 1)}
+
+    def sweep(tag):
+        return [f"dc vu 0 {last} 1",
+                f"wrdata frontend_{tag}.txt {vectors}",
+                "let g = v(vr1) - v(ap)",
+                *(f"meas dc found{segment} find v(vg) when g=0 cross={segment + 1}" for segment in segments),
+                *(f"let mid{swap} = (found{pairs[swap][0]} + found{pairs[swap][1]}) / 2" for swap in (0, 1)),
+                *(f'set mid{tag}_{swap} = "$&mid{swap}"' for swap in (0, 1))]
+
+    for number, temp in enumerate(temps):
+        lines += [f"* {temp:g} C", f"option temp={temp:g}"]
+        if centres is not None:
+            lines += [f"alter vc{swap} dc = {centres[number][swap]:.6f}" for swap in (0, 1)]
+        elif number == 0:
+            start, stop, step = COARSE
+            lines += ["alter vscale dc = 0",
+                      f"dc vc0 {vdd - start:g} {vdd - stop:g} {-step:g}",
+                      "let g = v(vr1) - v(ap)",
+                      "meas dc coarse find v(vg) when g=0",
+                      *(f"alter vc{swap} dc = $&coarse" for swap in (0, 1)),
+                      f"alter vscale dc = {WIDE}"]
+            lines += sweep("wide")
+            lines += [*(f"alter vc{swap} dc = $midwide_{swap}" for swap in (0, 1)),
+                      f"alter vscale dc = {scale:g}"]
+        else:
+            for swap in (0, 1):
+                before = f"$mid{number - 1}_{swap}"
+                if number > 1:
+                    slope = f"({before} - $mid{number - 2}_{swap}) / ({temps[number - 1] - temps[number - 2]:g})"
+                else:
+                    slope = f"({PRIOR_SLOPE:g})"
+                lines += [f"let centre = {before} + {slope} * ({temp - temps[number - 1]:g})",
+                          f"alter vc{swap} dc = $&centre"]
+        lines += sweep(number)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def probe_deck(header, includes, vbeh):
-    """A2 as a follower at VREF and int2 with its DC loop through L2, their outputs lifted."""
+def probe_deck(header, includes, vbeh, temp):
+    """A2 as a follower at VREF and int2 with its DC loop through L2: gain, offset, limits, C1 and int2 at AC_HZ."""
     return "\n".join([
-        "* model parameters: A2 and int2 at their limits",
+        "* model parameters: A2, C1 and int2",
         f".include {header}",
         *(f".include {path}" for path in includes),
+        f".temp {temp:g}",
         "Vdd    vdd   0 {vdd}",
         "Vrst   rsth  0 0",
         "Vrstb  rsthb 0 {vdd}",
@@ -162,10 +189,13 @@ def probe_deck(header, includes, vbeh):
         "Rla1   vdd iba1 1meg",
         "Xint1  vdd 0 vbeh x2 out1 vref iba2 rsth rsthb escat_int1",
         "El     out1 xl vref vbeh 1",
-        "Vlift  xl x2 0",
+        "Vlift  xl xp dc 0 ac 1",
+        "Vpc    xp x2 0",
         "Xint2  vdd 0 in2 vref out2 ibi2 rsth rsthb escat_int2",
         "Vlift2 out2 l2a 0",
         "L2     l2a in2 1e6",
+        "Vs2    s2 0 dc 0 ac 1",
+        "Cb2    s2 in2 1",
         ".option method=gear reltol=1e-4",
         ".control",
         f"dc vlift 0 {LIFT:g} {LIFT:g}",
@@ -182,33 +212,6 @@ def probe_deck(header, includes, vbeh):
         f"meas dc v2_max find v(out2) at={LIMIT_LIFT:g}",
         f"dc vlift2 0 {-LIMIT_LIFT:g} {-LIMIT_STEP:g}",
         f"meas dc v2_min find v(out2) at={-LIMIT_LIFT:g}",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def loop_deck(header, includes):
-    """C1 and int2 at AC_HZ, from A2 as a follower and int2 with its DC loop through L2."""
-    return "\n".join([
-        "* model parameters: C1 and int2",
-        f".include {header}",
-        *(f".include {path}" for path in includes),
-        "Vdd   vdd   0 {vdd}",
-        "Vrst  rsth  0 0",
-        "Vrstb rsthb 0 {vdd}",
-        "Vbeh  vbeh  0 0.7",
-        "Xbias vdd 0 iba1 iba2 ibi2 vref escat_bias",
-        "Rla1  vdd iba1 1meg",
-        "Xint1 vdd 0 vbeh x2 out1 vref iba2 rsth rsthb escat_int1",
-        "El    out1 xl vref vbeh 1",
-        "Vl    xl xp dc 0 ac 1",
-        "Vpc   xp x2 0",
-        "Xint2 vdd 0 in2 vref out2 ibi2 rsth rsthb escat_int2",
-        "L2    out2 in2 1e6",
-        "Vs2   s2 0 dc 0 ac 1",
-        "Cb2   s2 in2 1",
-        ".control",
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
         f"let c1 = abs(imag(i(vpc)/(v(out1) - v(x2))))/(2*pi*{AC_HZ:g})",
         "let int2_re = real(v(out2)/v(in2))",
@@ -220,6 +223,94 @@ def loop_deck(header, includes):
         ".end",
         "",
     ])
+
+
+# ----------------------------------------------------------------------------
+# Netlist and header copies
+# ----------------------------------------------------------------------------
+
+def probe_resistors(text):
+    """The front end's text with a 0 V source in series with R1a and R1b at TA and TB.
+
+    Each source sits between the branch node and the unit of the resistor
+    that touches it, so it carries exactly the low-branch current when its
+    group is low. Only sources are added, which draw no mismatch.
+    """
+    lines = text.splitlines()
+    inside, found, out = False, {}, []
+    for line in lines:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "escat_frontend":
+            inside = True
+        elif words[:1] and words[0].lower() == ".ends" and inside:
+            inside = False
+        elif inside and len(words) >= 5 and words[0][:1].lower() == "x" and words[4].lower() == "rppd":
+            nets = [words[1].lower(), words[2].lower()]
+            for top, middle, group in (("ta", "ma", "a"), ("tb", "mb", "b")):
+                if sorted(nets) == sorted([top, middle]):
+                    if group in found:
+                        raise ParamsError(f"two R1{group} units touch {top.upper()} in the front end")
+                    side = 1 + nets.index(top)
+                    words[side] = f"{top}_r1"
+                    found[group] = True
+                    line = " ".join(words)
+                    out.append(line)
+                    line = f"Vr1{group} {top} {top}_r1 0"
+        out.append(line)
+    missing = [group for group in "ab" if group not in found]
+    if missing:
+        raise ParamsError(f"no R1{missing[0]} unit at T{missing[0].upper()} in the front end's netlist")
+    return "\n".join(out) + "\n"
+
+
+def probed_includes(includes, run_dir):
+    """The include list with the file that holds escat_frontend swapped for a probed copy in run_dir."""
+    files = []
+    for path in includes:
+        text = Path(path).read_text()
+        if re.search(r"^\.subckt\s+escat_frontend\s", text, re.I | re.M):
+            copy = Path(run_dir) / f"probed_{Path(path).name}"
+            copy.write_text(probe_resistors(text))
+            path = str(copy)
+        files.append(path)
+    return files
+
+
+def netlist_includes(netlist, cells=CELLS):
+    """The netlist that signoff wrote, and the schematic of any listed cell that it lacks."""
+    netlist = Path(netlist)
+    text = netlist.read_text()
+    files = [str(netlist)]
+    for cell in cells:
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M):
+            files.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
+    return files
+
+
+def supply_header(header, run_dir, vdd=None):
+    """signoff's header less its .temp line, with vdd replaced when given."""
+    text = Path(header).read_text()
+    lines = [line for line in text.splitlines(keepends=True) if not line.lower().startswith(".temp")]
+    if vdd is not None:
+        pattern = re.compile(r"^\.param\s+vdd\s*=", re.I)
+        if sum(bool(pattern.match(line)) for line in lines) != 1:
+            raise ParamsError(f"{header} does not set .param vdd exactly once")
+        lines = [f".param vdd={vdd:g}\n" if pattern.match(line) else line for line in lines]
+    name = "header_any_temp.spice" if vdd is None else f"header_{vdd:g}v.spice"
+    path = Path(run_dir) / name
+    path.write_text("".join(lines))
+    return path
+
+
+def header_without_temperature(header, run_dir):
+    return supply_header(header, run_dir)
+
+
+def header_vdd(header):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.I | re.M)
+    if not match:
+        raise ParamsError(f"{header} sets no .param vdd")
+    return float(match.group(1))
 
 
 # ----------------------------------------------------------------------------
@@ -241,21 +332,129 @@ def read_values(log, names):
     return values
 
 
-def state_names():
-    return [f"{quantity}{index}" for index in range(len(STATES))
-            for quantity in ("vbeh", "ta", "ba", "tb", "bb", "ipx", "vref")]
+def read_sweep(path):
+    """A wrdata table with one scale column, as {quantity: [values]} in QUANTITIES order."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError:
+        raise ParamsError(f"ngspice wrote no {Path(path).name}") from None
+    if len(rows) < 2:
+        raise ParamsError(f"{Path(path).name} holds no data")
+    names = rows[0].split()
+    if len(names) != len(QUANTITIES) + 1:
+        raise ParamsError(f"{Path(path).name} has {len(names)} columns, {len(QUANTITIES) + 1} expected")
+    columns = [[] for _ in QUANTITIES]
+    for row in rows[1:]:
+        fields = row.split()
+        if len(fields) != len(names):
+            raise ParamsError(f"unreadable row in {Path(path).name}: {row}")
+        try:
+            numbers = [float(text) for text in fields[1:]]
+        except ValueError:
+            raise ParamsError(f"unreadable row in {Path(path).name}: {row}") from None
+        if not all(math.isfinite(number) for number in numbers):
+            raise ParamsError(f"a value in {Path(path).name} is not finite: {row}")
+        for column, number in zip(columns, numbers):
+            column.append(number)
+    if len(columns[0]) != len(SEGMENTS) * POINTS:
+        raise ParamsError(f"{Path(path).name} holds {len(columns[0])} points, {len(SEGMENTS) * POINTS} expected")
+    return {name: column for (name, _), column in zip(QUANTITIES, columns)}
 
 
-def read_scalars(log):
-    """The small-signal values that the loop deck echoes as name = value."""
-    return read_values(log, SCALARS)
+def lagrange(xs, ys, x):
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        total += weight * yi
+    return total
+
+
+def crossing(vg, gap):
+    """VG where gap crosses zero, from the cubic through the four points around it, and those points."""
+    pairs = sorted(zip(vg, gap))
+    xs = [x for x, _ in pairs]
+    ys = [y for _, y in pairs]
+    brackets = [i for i in range(len(xs) - 1) if (ys[i] <= 0) != (ys[i + 1] <= 0)]
+    if len(brackets) != 1:
+        raise ParamsError(f"the sensed R1 drop meets A1's offset {len(brackets)} times on the grid "
+                          f"from {xs[0]:.4f} to {xs[-1]:.4f} V")
+    i = brackets[0]
+    if i == 0 or i == len(xs) - 2:
+        raise ParamsError(f"the crossing lies in the outer step of the grid from {xs[0]:.4f} to {xs[-1]:.4f} V")
+    near = list(range(i - 1, i + 3))
+    px, py = [xs[n] for n in near], [ys[n] for n in near]
+    x = xs[i] - ys[i] * (xs[i + 1] - xs[i]) / (ys[i + 1] - ys[i])
+    for _ in range(30):
+        h = 1e-7
+        slope = (lagrange(px, py, x + h) - lagrange(px, py, x - h)) / (2 * h)
+        if slope == 0:
+            break
+        move = lagrange(px, py, x) / slope
+        x -= move
+        if abs(move) < 1e-13:
+            break
+    return x
+
+
+def at_gate(segment, vg, name):
+    """A quantity of one segment at gate voltage vg, by the cubic through the four nearest points."""
+    pairs = sorted(zip(segment["vg"], segment[name]))
+    xs = [x for x, _ in pairs]
+    if not xs[1] <= vg <= xs[-2]:
+        raise ParamsError(f"VG = {vg:.4f} V lies outside the inner grid from {xs[1]:.4f} to {xs[-2]:.4f} V")
+    i = max(1, min(len(xs) - 3, max(n for n in range(len(xs)) if xs[n] <= vg)))
+    near = list(range(i - 1, i + 3))
+    return lagrange([xs[n] for n in near], [pairs[n][1] for n in near], vg)
+
+
+def split_segments(sweep):
+    """Each segment's points, by (swap, chop, BS)."""
+    return {state: {name: values[number * POINTS:(number + 1) * POINTS] for name, values in sweep.items()}
+            for number, state in enumerate(SEGMENTS)}
+
+
+def operating_points(sweep):
+    """Every model quantity of the front end at the crossing of each swap and chopper state.
+
+    The current into X is -i(Vpx). Group A is low while SWAP is low, so the
+    low-branch R1 drop is TA - BA and its current flows in Vr1a then, and
+    TB - BB and Vr1b once swapped.
+    """
+    segments = split_segments(sweep)
+    for segment in segments.values():
+        segment["gap"] = [r - n for r, n in zip(segment["vr1"], segment["nulled"])]
+        segment["offset"] = [n - v for n, v in zip(segment["nulled"], segment["vbeh"])]
+        segment["ix"] = [-i for i in segment["ipx"]]
+    points = {}
+    for swap in (0, 1):
+        for chop in (0, 1):
+            own = segments[(swap, chop, chop)]
+            other = segments[(swap, 1 - chop, 1 - chop)]
+            vg = crossing(own["vg"], own["gap"])
+            low = ("ta", "ba", "ir1a") if swap == 0 else ("tb", "bb", "ir1b")
+            ix = {chop: at_gate(own, vg, "ix"), 1 - chop: at_gate(other, vg, "ix")}
+            points[(swap, chop)] = {
+                "vg": vg,
+                "vbeh": at_gate(own, vg, "vbeh"),
+                "drop": at_gate(own, vg, low[0]) - at_gate(own, vg, low[1]),
+                "ilow": at_gate(own, vg, low[2]),
+                "offset": at_gate(own, vg, "offset"),
+                "ix_b0": ix[0],
+                "ix_b1": ix[1],
+                "vref": at_gate(own, vg, "vref"),
+            }
+    return points
 
 
 @dataclass
 class ModelParams:
-    """Everything that the model reads at one temperature."""
+    """Everything that the model reads at one temperature, and the gate voltages that found it."""
     temp: float
     values: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
 
     def text(self, source):
         lines = [f"# {source}", f"# temperature {self.temp:g} C"]
@@ -266,37 +465,55 @@ class ModelParams:
     def write(self, path, source):
         Path(path).write_text(self.text(source))
 
+    def unit_current(self, swap, chop):
+        return self.values[f"drop_{state_name(swap, chop)}"] / self.values[f"r1_{state_name(swap, chop)}"]
+
+    def state_current(self, swap, chop, bs):
+        """Current into X with X at V_BEH, the model's equation at OUT1 = VREF and no A2 offset."""
+        name = state_name(swap, chop)
+        units = self.values["dac_a"] if bs else self.values["dac_b"]
+        return units * self.values[f"k_{name}"] * self.unit_current(swap, chop) - self.values[f"vbeh_{name}"] / self.values["r2"]
+
+    @property
+    def dac_unit(self):
+        """The DAC unit current k*dV/R1, averaged over the four states."""
+        return sum(self.values[f"k_{state_name(s, c)}"] * self.unit_current(s, c) for s in (0, 1) for c in (0, 1)) / 4
+
     @property
     def x_ratio(self):
-        """V_BEH over the R1 drop, averaged over both swap and chopper states with BS = 0."""
-        ratios = [self.values[f"vbeh_{state_name(s, c, 0)}"] / self.values[f"drop_{state_name(s, c, 0)}"]
-                  for s in (0, 1) for c in (0, 1)]
+        """V_BEH over the R1 drop, averaged over both swap and chopper states."""
+        ratios = [self.values[f"vbeh_{name}"] / self.values[f"drop_{name}"] for name in STATE_NAMES]
         return sum(ratios) / len(ratios)
 
 
-def combine(states, probes, scalars, temp):
-    """Model parameters at one temperature from its state run and the corner's probes.
+def combine(points, probes, scalars, temp, residual=0.0):
+    """Model parameters at one temperature from its crossings and the supply's probes.
 
-    The current into X is -i(Vpx). Group A is low while SWAP is low, so the
-    low-branch R1 drop is TA - BA then, and TB - BB once swapped.
+    The DAC takes dac_a units on BS = 1 and dac_b on BS = 0, so the step of
+    the current into X between the two is (b - a)*k*I_low. R2 is the
+    large-signal V/I at X with the DAC's share of BS = 1 taken out.
     """
-    conductance = (states[f"ipx{LOWERED - 1}"] - states[f"ipx{LOWERED}"]) / SLOPE_DX
-    if not conductance > 0:
-        raise ParamsError(f"the conductance at X, {conductance} S, is not positive")
-
-    values = {}
-    for index, (swap, chop, bs) in enumerate(STATES[:LOWERED]):
-        name = state_name(swap, chop, bs)
-        drop_a = states[f"ta{index}"] - states[f"ba{index}"]
-        drop_b = states[f"tb{index}"] - states[f"bb{index}"]
-        values[f"vbeh_{name}"] = states[f"vbeh{index}"]
-        values[f"drop_{name}"] = drop_a if swap == 0 else drop_b
-        values[f"inet_{name}"] = -states[f"ipx{index}"]
-
-    steps = [values[f"inet_{state_name(s, c, 0)}"] - values[f"inet_{state_name(s, c, 1)}"]
-             for s in (0, 1) for c in (0, 1)]
-    if not all(step > 0 for step in steps):
-        raise ParamsError(f"the DAC step {steps} at {temp} C is not positive in every state")
+    values, r2s = {}, []
+    for swap, chop in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        point = points[(swap, chop)]
+        name = state_name(swap, chop)
+        if not point["ilow"] > 0:
+            raise ParamsError(f"the low-branch current {point['ilow']} A at {temp:g} C, {name} is not positive")
+        if not point["drop"] > 0:
+            raise ParamsError(f"the R1 drop {point['drop']} V at {temp:g} C, {name} is not positive")
+        k = (point["ix_b0"] - point["ix_b1"]) / ((DAC_B - DAC_A) * point["ilow"])
+        if not k > 0:
+            raise ParamsError(f"the DAC step at {temp:g} C, {name} is not positive (k = {k})")
+        r2_current = DAC_A * k * point["ilow"] - point["ix_b1"]
+        if not r2_current > 0:
+            raise ParamsError(f"R2's current {r2_current} A at {temp:g} C, {name} is not positive")
+        r2s.append(point["vbeh"] / r2_current)
+        values.update({
+            f"vbeh_{name}": point["vbeh"],
+            f"drop_{name}": point["drop"] + residual,
+            f"r1_{name}": point["drop"] / point["ilow"],
+            f"k_{name}": k,
+        })
 
     error_step = probes["a2_lift_error"] - probes["a2_base_error"]
     gain = (probes["a2_lift_out1"] - probes["a2_base_out1"]) / error_step if error_step else 0.0
@@ -307,46 +524,32 @@ def combine(states, probes, scalars, temp):
 
     omega = 2 * math.pi * AC_HZ
     values.update({
-        "r2": 1.0 / conductance,
+        "r2": sum(r2s) / len(r2s),
         "a2_gain": gain,
         "a2_offset": probes["a2_base_error"],
-        "vref": states["vref0"],
-        "ip": sum(steps) / len(steps) / (DAC_B - DAC_A),
+        "vref": points[(0, 0)]["vref"],
         "c1": scalars["c1"],
         "int2_tau": 1.0 / (omega * scalars["int2_im"]),
         "int2_zero": -scalars["int2_re"],
+        "dac_a": float(DAC_A),
+        "dac_b": float(DAC_B),
         "v1_min": probes["v1_min"],
         "v1_max": probes["v1_max"],
         "v2_min": probes["v2_min"],
         "v2_max": probes["v2_max"],
     })
     if not (values["v1_min"] < values["vref"] < values["v1_max"] and values["v2_min"] < values["vref"] < values["v2_max"]):
-        raise ParamsError(f"output limits at {temp} C do not hold VREF between them")
-    return ModelParams(float(temp), values)
+        raise ParamsError(f"output limits at {temp:g} C do not hold VREF between them")
+    ordered = {name: values[name] for name in PARAM_NAMES}
+    gate = {state_name(s, c): points[(s, c)]["vg"] for s in (0, 1) for c in (0, 1)}
+    gate.update({f"offset_{state_name(s, c)}": points[(s, c)]["offset"] for s in (0, 1) for c in (0, 1)})
+    gate.update({f"centre_s{s}": (points[(s, 0)]["vg"] + points[(s, 1)]["vg"]) / 2 for s in (0, 1)})
+    return ModelParams(float(temp), ordered, gate)
 
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-
-def netlist_includes(netlist, cells=CELLS):
-    """The netlist that signoff wrote, and the schematic of any listed cell that it lacks."""
-    netlist = Path(netlist)
-    text = netlist.read_text()
-    files = [str(netlist)]
-    for cell in cells:
-        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.I | re.M):
-            files.append(str(Path.cwd() / "spice" / f"{cell}.spice"))
-    return files
-
-
-def header_without_temperature(header, run_dir):
-    """signoff's header less its .temp line, so that each deck sets its own temperature."""
-    text = Path(header).read_text()
-    path = Path(run_dir) / "header_any_temp.spice"
-    path.write_text("".join(line for line in text.splitlines(keepends=True) if not line.lower().startswith(".temp")))
-    return path
-
 
 def run_ngspice(run_dir, name, text):
     (run_dir / f"{name}.sp").write_text(text)
@@ -362,15 +565,20 @@ def run_ngspice(run_dir, name, text):
     return log
 
 
-def state_run(run_dir, name, header, includes, temp):
-    """The state run at one temperature, tried again when ngspice stops."""
-    for attempt, (ramp, edge, step) in enumerate(ATTEMPTS, start=1):
+def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
+    """Crossings at each temperature; a deck that misses one is run again on a wider grid."""
+    last = None
+    for attempt, scale in enumerate((1, WIDE), start=1):
+        deck_name = f"{name}_{attempt}"
+        for number in range(len(temps)):
+            (run_dir / f"frontend_{number}.txt").unlink(missing_ok=True)
         try:
-            log = run_ngspice(run_dir, f"{name}_{attempt}", state_deck(header, includes, temp, ramp, edge, step))
-        except ParamsError:
-            continue
-        return read_values(log, state_names())
-    raise ParamsError(f"ngspice stopped in every attempt at {temp:g} C, see {name}_*.log")
+            run_ngspice(run_dir, deck_name, frontend_deck(header, includes, vdd, temps, centres, scale))
+            return {temp: operating_points(read_sweep(run_dir / f"frontend_{number}.txt"))
+                    for number, temp in enumerate(temps)}
+        except ParamsError as error:
+            last = error
+    raise ParamsError(f"the opened front-end runs at {vdd:g} V found no crossing: {last}")
 
 
 def interpolate(params, temp):
@@ -378,27 +586,35 @@ def interpolate(params, temp):
     temps = sorted(params)
     if not temps[0] <= temp <= temps[-1]:
         raise ParamsError(f"{temp} C lies outside the block runs from {temps[0]} to {temps[-1]} C")
-    values = {}
-    for name in params[temps[0]].values:
+
+    def through(series):
         total = 0.0
         for i, ti in enumerate(temps):
             weight = 1.0
             for j, tj in enumerate(temps):
                 if j != i:
                     weight *= (temp - tj) / (ti - tj)
-            total += weight * params[ti].values[name]
-        values[name] = total
-    return ModelParams(float(temp), values)
+            total += weight * series[ti]
+        return total
+
+    first = params[temps[0]]
+    values = {name: through({t: params[t].values[name] for t in temps}) for name in first.values}
+    gate = {name: through({t: params[t].gate[name] for t in temps}) for name in first.gate}
+    return ModelParams(float(temp), values, gate)
 
 
-def extract(run_dir, temps, name="model_params", block_temps=None):
-    """Model parameters at each temperature from the block runs of one corner and sample.
+def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, centres=None, residual=None):
+    """Model parameters at each temperature from the block runs of one corner, sample and supply.
 
-    Every deck holds the same netlist, so each draws the same mismatch. The
-    front end runs once a block temperature (each of temps unless
+    The front end runs at each block temperature (each of temps unless
     block_temps is given, and then the values at temps follow the cubic or
-    lower polynomial through them). A2, int2 and C1 run once, at the
-    corner's temperature, with V_BEH from the run nearest to it.
+    lower polynomial through them), at the header's supply unless vdd is
+    given. centres maps block temperatures to the gate voltage around which
+    to search, from an earlier extract. A2, int2 and C1 run once, at the
+    corner's temperature, with V_BEH from the block run nearest to it.
+    residual, A1's mean input difference from a clocked run at the corner's
+    temperature, replaces the mean of the two static chopper states there
+    in every R1 drop.
     """
     run_dir = Path(run_dir)
     try:
@@ -409,20 +625,45 @@ def extract(run_dir, temps, name="model_params", block_temps=None):
         raise ParamsError(f"{error.args[0]} is not set or not a number") from None
     if not temps:
         raise ParamsError("no temperature requested")
-    any_temp = header_without_temperature(header, run_dir)
-    includes = netlist_includes(netlist)
+    supply = header_vdd(header) if vdd is None else float(vdd)
+    any_temp = supply_header(header, run_dir, supply)
+    includes = probed_includes(netlist_includes(netlist), run_dir)
 
-    runs = block_temps if block_temps is not None else temps
-    states = {}
-    for temp in runs:
-        states[float(temp)] = state_run(run_dir, f"{name}_{float(temp):g}c", any_temp, includes, temp)
+    runs = [float(temp) for temp in (block_temps if block_temps is not None else temps)]
+    guess = None
+    if centres is not None:
+        guess = [[centre_at({t: value[swap] for t, value in centres.items()}, temp) for swap in (0, 1)]
+                 for temp in runs]
+    points = frontend_run(run_dir, f"{name}_{supply:g}v", any_temp, includes, supply, runs, guess)
 
-    nearest = min(states, key=lambda temp: abs(temp - corner_temp))
+    nearest = min(points, key=lambda temp: abs(temp - corner_temp))
     loop_includes = netlist_includes(netlist, LOOP_CELLS)
-    probes = read_values(run_ngspice(run_dir, f"{name}_probes", probe_deck(header, loop_includes, states[nearest]["vbeh0"])),
-                         PROBES)
-    scalars = read_scalars(run_ngspice(run_dir, f"{name}_loop", loop_deck(header, loop_includes)))
-    params = {temp: combine(values, probes, scalars, temp) for temp, values in states.items()}
+    log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes",
+                      probe_deck(any_temp, loop_includes, points[nearest][(0, 0)]["vbeh"], corner_temp))
+    probes = read_values(log, PROBES)
+    scalars = read_values(log, SCALARS)
+
+    params = {temp: combine(values, probes, scalars, temp) for temp, values in points.items()}
+    shift = 0.0
+    if residual is not None:
+        at_corner = interpolate(params, corner_temp) if len(params) > 1 else next(iter(params.values()))
+        static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
+        shift = residual - sum(static) / len(static)
+        params = {temp: combine(values, probes, scalars, temp, shift) for temp, values in points.items()}
+    for value in params.values():
+        value.gate["residual_shift"] = shift
     if block_temps is None:
         return params
     return {float(temp): interpolate(params, float(temp)) for temp in temps}
+
+
+def centre_at(centres, temp):
+    """The gate's centre at temp, linear between the temperatures of an earlier extract."""
+    temps = sorted(centres)
+    if len(temps) == 1:
+        return centres[temps[0]]
+    below = max([t for t in temps if t <= temp], default=temps[0])
+    above = min([t for t in temps if t >= temp], default=temps[-1])
+    if below == above:
+        return centres[below]
+    return centres[below] + (centres[above] - centres[below]) * (temp - below) / (above - below)
