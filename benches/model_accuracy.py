@@ -112,7 +112,7 @@ def main():
     try:
         coefficients = load_coefficients()
         program = compile_model(run_dir, "words")
-        readings, words, residuals, trim_readings, below = {}, {}, {}, {}, None
+        readings, words, residuals, trim_readings, below, loop = {}, {}, {}, {}, None, None
         order = [corner_vdd] + [vdd for vdd in supplies if vdd != corner_vdd]
         if TRIM_VDD not in supplies:
             order.append(TRIM_VDD)
@@ -121,7 +121,8 @@ def main():
             centres = None if below is None else {temp: [vdd + value for value in pair] for temp, pair in below.items()}
             residuals[vdd] = residual_for(run_dir, vdd, corner_temp)
             params = model_params.extract(run_dir, temps, block_temps=BLOCK_TEMPS if vdd in supplies else None,
-                                          vdd=vdd, centres=centres, residual=residuals[vdd])
+                                          vdd=vdd, centres=centres, residual=residuals[vdd], loop=loop)
+            loop = loop or next(iter(params.values()))
             if below is None:
                 below = {temp: [value.gate[f"centre_s{swap}"] - vdd for swap in (0, 1)] for temp, value in params.items()}
             got, got_words = convert(run_dir, program, vdd, params, coefficients, temps)

@@ -35,15 +35,17 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I | 
 # states' crossings. A1's raw offset parts them by about 8 mV of VG (sigma).
 # Odd segments run VG downwards, so VG never jumps within a sweep.
 SEGMENTS = ((0, 0, 0), (0, 1, 1), (1, 1, 1), (1, 0, 0))    # swap, chop, BS
-POINTS = 9
-STEP = 0.005               # V of VG between points
+POINTS = 7
+STEP = 0.008               # V of VG between points
 WIDE = 3                   # step multiple for the first temperature of a deck without centres, and for a retry
-COARSE = (0.6, 1.8, 0.05)  # VG below VDD for the search at the first temperature: from, to, step
+COARSE = (0.6, 1.8, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
 GATE_BELOW_VDD = 1.1
 # ngspice's own gmin stepping takes about 400 iterations from a cold start
 # of this circuit and 140 with a factor of 2, at every temperature tried.
-SOLVER = ".option noopiter gminfactor=2"
+# At reltol 1e-3 a point's solution depended on the path to it by up to
+# 10 uV in V_BEH and 0.16 % in the DAC current; at 1e-5 by 50 nV and 0.4 ppm.
+SOLVER = ".option noopiter gminfactor=2 reltol=1e-5 vntol=1e-8"
 QUANTITIES = (("vg", "v(vg)"), ("vr1", "v(vr1)"), ("nulled", "v(ap)"), ("vbeh", "v(vbeh)"),
               ("ta", "v(xfe.ta)"), ("ba", "v(xfe.ba)"), ("tb", "v(xfe.tb)"), ("bb", "v(xfe.bb)"),
               ("ipx", "i(vpx)"), ("ir1a", "i(v.xfe.vr1a)"), ("ir1b", "i(v.xfe.vr1b)"), ("vref", "v(vref)"))
@@ -157,9 +159,9 @@ def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
                       "meas dc coarse find v(vg) when g=0",
                       *(f"alter vc{swap} dc = $&coarse" for swap in (0, 1)),
                       f"alter vscale dc = {WIDE}"]
-            lines += sweep("wide")
-            lines += [*(f"alter vc{swap} dc = $midwide_{swap}" for swap in (0, 1)),
-                      f"alter vscale dc = {scale:g}"]
+            lines += sweep(number)
+            lines.append(f"alter vscale dc = {scale:g}")
+            continue
         else:
             for swap in (0, 1):
                 before = f"$mid{number - 1}_{swap}"
@@ -174,9 +176,27 @@ def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
     return "\n".join(lines)
 
 
-def probe_deck(header, includes, vbeh, temp):
-    """A2 as a follower at VREF and int2 with its DC loop through L2: gain, offset, limits, C1 and int2 at AC_HZ."""
-    return "\n".join([
+def lift_points():
+    """(lift on A2's output, lift on int2's output) at each point of the probe sweep."""
+    steps = round(LIMIT_LIFT / LIMIT_STEP)
+    up = [LIMIT_STEP * k for k in range(1, steps + 1)]
+    points = [(0.0, 0.0), (LIFT, 0.0)]
+    points += [(max(level, LIFT + LIMIT_STEP), level - LIMIT_STEP) for level in up]
+    points += [(LIMIT_LIFT, LIMIT_LIFT)]
+    points += [(LIMIT_LIFT - LIMIT_STEP * k, LIMIT_LIFT - LIMIT_STEP * k) for k in range(1, 2 * steps + 1)]
+    return points
+
+
+def probe_deck(header, includes, vbeh, temp, ac=True):
+    """A2 as a follower at VREF and int2 with its DC loop through L2, lifted past both limits in one sweep.
+
+    With ac, C1 and int2 are taken at AC_HZ as well.
+    """
+    points = lift_points()
+    top = points.index((LIMIT_LIFT, LIMIT_LIFT))
+    first = [f"{u}, {a:g}" for u, (a, _) in enumerate(points)]
+    second = [f"{u}, {b:g}" for u, (_, b) in enumerate(points)]
+    lines = [
         "* model parameters: A2, C1 and int2",
         f".include {header}",
         *(f".include {path}" for path in includes),
@@ -185,44 +205,43 @@ def probe_deck(header, includes, vbeh, temp):
         "Vrst   rsth  0 0",
         "Vrstb  rsthb 0 {vdd}",
         f"Vbeh   vbeh  0 {vbeh:.9g}",
+        "Vu     u     0 0",
         "Xbias  vdd 0 iba1 iba2 ibi2 vref escat_bias",
         "Rla1   vdd iba1 1meg",
         "Xint1  vdd 0 vbeh x2 out1 vref iba2 rsth rsthb escat_int1",
         "El     out1 xl vref vbeh 1",
-        "Vlift  xl xp dc 0 ac 1",
-        "Vpc    xp x2 0",
+        f"Blift  xl xp v = pwl(v(u), {', '.join(first)})",
+        "Vpc    xp x2 dc 0 ac 1",
         "Xint2  vdd 0 in2 vref out2 ibi2 rsth rsthb escat_int2",
-        "Vlift2 out2 l2a 0",
+        f"Blift2 out2 l2a v = pwl(v(u), {', '.join(second)})",
         "L2     l2a in2 1e6",
         "Vs2    s2 0 dc 0 ac 1",
         "Cb2    s2 in2 1",
         ".option method=gear reltol=1e-4",
         ".control",
-        f"dc vlift 0 {LIFT:g} {LIFT:g}",
+        f"dc vu 0 {len(points) - 1} 1",
         "let error = v(vbeh) - v(x2)",
         "meas dc a2_base_out1 find v(out1) at=0",
         "meas dc a2_base_error find error at=0",
-        f"meas dc a2_lift_out1 find v(out1) at={LIFT:g}",
-        f"meas dc a2_lift_error find error at={LIFT:g}",
-        f"dc vlift 0 {LIMIT_LIFT:g} {LIMIT_STEP:g}",
-        f"meas dc v1_max find v(out1) at={LIMIT_LIFT:g}",
-        f"dc vlift 0 {-LIMIT_LIFT:g} {-LIMIT_STEP:g}",
-        f"meas dc v1_min find v(out1) at={-LIMIT_LIFT:g}",
-        f"dc vlift2 0 {LIMIT_LIFT:g} {LIMIT_STEP:g}",
-        f"meas dc v2_max find v(out2) at={LIMIT_LIFT:g}",
-        f"dc vlift2 0 {-LIMIT_LIFT:g} {-LIMIT_STEP:g}",
-        f"meas dc v2_min find v(out2) at={-LIMIT_LIFT:g}",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        f"let c1 = abs(imag(i(vpc)/(v(out1) - v(x2))))/(2*pi*{AC_HZ:g})",
-        "let int2_re = real(v(out2)/v(in2))",
-        "let int2_im = imag(v(out2)/v(in2))",
-        'echo "c1 = $&c1"',
-        'echo "int2_re = $&int2_re"',
-        'echo "int2_im = $&int2_im"',
-        ".endc",
-        ".end",
-        "",
-    ])
+        "meas dc a2_lift_out1 find v(out1) at=1",
+        "meas dc a2_lift_error find error at=1",
+        f"meas dc v1_max find v(out1) at={top}",
+        f"meas dc v2_max find v(out2) at={top}",
+        f"meas dc v1_min find v(out1) at={len(points) - 1}",
+        f"meas dc v2_min find v(out2) at={len(points) - 1}",
+    ]
+    if ac:
+        lines += [
+            f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+            f"let c1 = abs(imag(i(vpc)/(v(out1) - v(x2))))/(2*pi*{AC_HZ:g})",
+            "let int2_re = real(v(out2)/v(in2))",
+            "let int2_im = imag(v(out2)/v(in2))",
+            'echo "c1 = $&c1"',
+            'echo "int2_re = $&int2_re"',
+            'echo "int2_im = $&int2_im"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -603,7 +622,8 @@ def interpolate(params, temp):
     return ModelParams(float(temp), values, gate)
 
 
-def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, centres=None, residual=None):
+def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, centres=None, residual=None,
+            loop=None):
     """Model parameters at each temperature from the block runs of one corner, sample and supply.
 
     The front end runs at each block temperature (each of temps unless
@@ -611,8 +631,9 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     lower polynomial through them), at the header's supply unless vdd is
     given. centres maps block temperatures to the gate voltage around which
     to search, from an earlier extract. A2, int2 and C1 run once, at the
-    corner's temperature, with V_BEH from the block run nearest to it.
-    residual, A1's mean input difference from a clocked run at the corner's
+    corner's temperature, with V_BEH from the block run nearest to it;
+    loop, the ModelParams of an earlier extract of the same sample, lends
+    its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input difference from a clocked run at the corner's
     temperature, replaces the mean of the two static chopper states there
     in every R1 drop.
     """
@@ -639,9 +660,12 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     nearest = min(points, key=lambda temp: abs(temp - corner_temp))
     loop_includes = netlist_includes(netlist, LOOP_CELLS)
     log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes",
-                      probe_deck(any_temp, loop_includes, points[nearest][(0, 0)]["vbeh"], corner_temp))
+                      probe_deck(any_temp, loop_includes, points[nearest][(0, 0)]["vbeh"], corner_temp, loop is None))
     probes = read_values(log, PROBES)
-    scalars = read_values(log, SCALARS)
+    if loop is None:
+        scalars = read_values(log, SCALARS)
+    else:
+        scalars = {name: loop.gate[f"loop_{name}"] for name in SCALARS}
 
     params = {temp: combine(values, probes, scalars, temp) for temp, values in points.items()}
     shift = 0.0
@@ -652,6 +676,7 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
         params = {temp: combine(values, probes, scalars, temp, shift) for temp, values in points.items()}
     for value in params.values():
         value.gate["residual_shift"] = shift
+        value.gate.update({f"loop_{name}": scalars[name] for name in SCALARS})
     if block_temps is None:
         return params
     return {float(temp): interpolate(params, float(temp)) for temp in temps}
