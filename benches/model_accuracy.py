@@ -52,12 +52,12 @@ def signed_worst(errors):
     return errors[key], key
 
 
-def supply_shift(readings, trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD):
-    """Reading at trim_temp from the lowest supply read, less the one at trim_vdd."""
+def supply_shift(readings, trim_reading, trim_temp=TRIM_TEMP):
+    """Reading at trim_temp from the lowest supply of readings, less trim_reading."""
     supplies = sorted(vdd for vdd, temp in readings if temp == trim_temp)
-    if trim_vdd not in supplies:
-        raise AccuracyError(f"no reading at {trim_temp} C and {trim_vdd} V")
-    return readings[(supplies[0], trim_temp)] - readings[(trim_vdd, trim_temp)]
+    if not supplies or trim_reading is None:
+        raise AccuracyError(f"no reading at {trim_temp} C to compare with the trim point")
+    return readings[(supplies[0], trim_temp)] - trim_reading
 
 
 def supplies_read(corner, corner_vdd):
@@ -131,7 +131,7 @@ def main():
         trim_reading = {**readings, **trim_readings}.get((TRIM_VDD, TRIM_TEMP))
         errors = trimmed_errors(readings, trim_reading)
         worst, worst_key = signed_worst(errors)
-        shift = supply_shift({**readings, **trim_readings})
+        shift = supply_shift(readings, trim_reading)
     except (OSError, ValueError, subprocess.TimeoutExpired, model_params.ParamsError, ModelRunError,
             WordError, AccuracyError) as error:
         print(f"error: {error}", file=sys.stderr)

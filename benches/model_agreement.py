@@ -178,7 +178,7 @@ def corrected(count, out1_step, params):
     rises: a count one too high leaves OUT1 one DAC step higher.
     """
     values = params.values
-    step = (model_params.DAC_B - model_params.DAC_A) * values["ip"] * PERIOD
+    step = (values["dac_b"] - values["dac_a"]) * params.dac_unit * PERIOD
     return count - values["c1"] * out1_step / step
 
 
@@ -227,8 +227,8 @@ def main():
 
 def mu_from_params(params):
     """Bitstream average that the block run calls for, both swap and chopper states averaged."""
-    ones = [params.values[f"inet_{model_params.state_name(s, c, 1)}"] for s in (0, 1) for c in (0, 1)]
-    zeros = [params.values[f"inet_{model_params.state_name(s, c, 0)}"] for s in (0, 1) for c in (0, 1)]
+    ones = [params.state_current(s, c, 1) for s in (0, 1) for c in (0, 1)]
+    zeros = [params.state_current(s, c, 0) for s in (0, 1) for c in (0, 1)]
     return sum(zeros) / (sum(zeros) - sum(ones))
 
 

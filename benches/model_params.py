@@ -38,9 +38,15 @@ SEGMENTS = ((0, 0, 0), (0, 1, 1), (1, 1, 1), (1, 0, 0))    # swap, chop, BS
 POINTS = 7
 STEP = 0.008               # V of VG between points
 WIDE = 3                   # step multiple for the first temperature of a deck without centres, and for a retry
-COARSE = (0.6, 1.8, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
+COARSE = (0.8, 1.4, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
 GATE_BELOW_VDD = 1.1
+# With selft=0 the npn's thermal node is left nearly singular, and an
+# operating point reached from a far state (VG at the end of a coarse
+# sweep) once held the low group's V_BE 12 mV high at its own current.
+# The two segments of a swap state see the same front end, so their sensed
+# R1 drops at the same VG must agree; they did within 1 nV otherwise.
+SAME_STATE_V = 1e-6
 # ngspice's own gmin stepping takes about 400 iterations from a cold start
 # of this circuit and 140 with a factor of 2, at every temperature tried.
 # At reltol 1e-3 a point's solution depended on the path to it by up to
@@ -97,17 +103,9 @@ def sweep_sources(vdd):
     return lines
 
 
-def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
-    """Front end, A1 and bias with VG driven, X held at V_BEH, over the segments at each temperature.
-
-    centres lists, for each temperature, the gate's centre in each swap
-    state. Without them the first temperature is searched on a coarse grid
-    in the first segment and then swept on a wide grid, which centres each
-    swap state, before its own sweep; each later temperature is centred on
-    the crossings before it, moved along the slope of the two before.
-    """
-    lines = [
-        "* model parameters: front end and A1 with the I_P loop opened",
+def deck_head(title, header, includes, vdd):
+    return [
+        f"* model parameters: {title}",
         f".include {header}",
         *(f".include {path}" for path in includes),
         SOLVER,
@@ -115,7 +113,7 @@ def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
         "* supply, sweep index, grid scale and the gate's centre in each swap state",
         "Vdd    vdd   0 {vdd}",
         "Vu     u     0 0",
-        f"Vscale scale 0 {scale:g}",
+        "Vscale scale 0 1",
         *(f"Vc{swap}    c{swap}    0 {vdd - GATE_BELOW_VDD:g}" for swap in (0, 1)),
         *sweep_sources(vdd),
         "",
@@ -134,6 +132,31 @@ def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
         "set wr_vecnames",
         "option numdgt=12",
     ]
+
+
+def search_deck(header, includes, vdd, temp):
+    """The first segment's crossing on a coarse grid of VG, from VG near VDD down."""
+    start, stop, step = COARSE
+    lines = deck_head("search for the crossing of the opened I_P loop", header, includes, vdd)
+    lines += [f"option temp={temp:g}",
+              "alter vscale dc = 0",
+              f"dc vc0 {vdd - start:g} {vdd - stop:g} {-step:g}",
+              "let g = v(vr1) - v(ap)",
+              "meas dc coarse find v(vg) when g=0",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
+    """Front end, A1 and bias with VG driven, X held at V_BEH, over the segments at each temperature.
+
+    centres lists, for each temperature, the gate's centre in each swap
+    state. Without them the first temperature is swept on a grid WIDE times
+    wider around first, a gate voltage near the crossing, and each later
+    temperature is centred on the crossings before it, moved along the
+    slope of the two before.
+    """
+    lines = deck_head("front end and A1 with the I_P loop opened", header, includes, vdd)
     vectors = " ".join(probe for _, probe in QUANTITIES)
     last = len(SEGMENTS) * POINTS - 1
     segments = range(len(SEGMENTS))
@@ -152,15 +175,10 @@ def frontend_deck(header, includes, vdd, temps, centres=None, scale=1):
         if centres is not None:
             lines += [f"alter vc{swap} dc = {centres[number][swap]:.6f}" for swap in (0, 1)]
         elif number == 0:
-            start, stop, step = COARSE
-            lines += ["alter vscale dc = 0",
-                      f"dc vc0 {vdd - start:g} {vdd - stop:g} {-step:g}",
-                      "let g = v(vr1) - v(ap)",
-                      "meas dc coarse find v(vg) when g=0",
-                      *(f"alter vc{swap} dc = $&coarse" for swap in (0, 1)),
+            lines += [*(f"alter vc{swap} dc = {first:.6f}" for swap in (0, 1)),
                       f"alter vscale dc = {WIDE}"]
             lines += sweep(number)
-            lines.append(f"alter vscale dc = {scale:g}")
+            lines.append("alter vscale dc = 1")
             continue
         else:
             for swap in (0, 1):
@@ -447,6 +465,13 @@ def operating_points(sweep):
         segment["gap"] = [r - n for r, n in zip(segment["vr1"], segment["nulled"])]
         segment["offset"] = [n - v for n, v in zip(segment["nulled"], segment["vbeh"])]
         segment["ix"] = [-i for i in segment["ipx"]]
+    for swap in (0, 1):
+        first, second = (segments[state] for state in SEGMENTS if state[0] == swap)
+        pairs = zip(sorted(zip(first["vg"], first["vr1"], first["vbeh"])), sorted(zip(second["vg"], second["vr1"], second["vbeh"])))
+        worst = max(abs((a[1] - a[2]) - (b[1] - b[2])) for a, b in pairs)
+        if worst > SAME_STATE_V:
+            raise ParamsError(f"the sensed R1 drop of swap state {swap} differs by {worst:.3g} V between two segments "
+                              "that differ only in the chopper and BS, so one of them holds another DC solution")
     points = {}
     for swap in (0, 1):
         for chop in (0, 1):
@@ -584,20 +609,43 @@ def run_ngspice(run_dir, name, text):
     return log
 
 
+def search_run(run_dir, name, header, includes, vdd, temp):
+    log = run_ngspice(run_dir, name, search_deck(header, includes, vdd, temp))
+    return read_values(log, ["coarse"])["coarse"]
+
+
 def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
-    """Crossings at each temperature; a deck that misses one is run again on a wider grid."""
-    last = None
-    for attempt, scale in enumerate((1, WIDE), start=1):
-        deck_name = f"{name}_{attempt}"
+    """Crossings at each temperature.
+
+    A temperature whose sweep misses a crossing or holds another DC
+    solution is run again in a deck of its own, from its own search and on
+    the wide grid.
+    """
+    failures = {}
+    try:
+        first = None if centres is not None else search_run(run_dir, f"{name}_search", header, includes, vdd, temps[0])
         for number in range(len(temps)):
             (run_dir / f"frontend_{number}.txt").unlink(missing_ok=True)
+        run_ngspice(run_dir, f"{name}_1", frontend_deck(header, includes, vdd, temps, centres, first=first))
+    except ParamsError as error:
+        failures = {temp: error for temp in temps}
+    points = {}
+    for number, temp in enumerate(temps):
+        if temp in failures:
+            continue
         try:
-            run_ngspice(run_dir, deck_name, frontend_deck(header, includes, vdd, temps, centres, scale))
-            return {temp: operating_points(read_sweep(run_dir / f"frontend_{number}.txt"))
-                    for number, temp in enumerate(temps)}
+            points[temp] = operating_points(read_sweep(run_dir / f"frontend_{number}.txt"))
         except ParamsError as error:
-            last = error
-    raise ParamsError(f"the opened front-end runs at {vdd:g} V found no crossing: {last}")
+            failures[temp] = error
+    for temp, failure in failures.items():
+        try:
+            first = search_run(run_dir, f"{name}_search_{temp:g}c", header, includes, vdd, temp)
+            (run_dir / "frontend_0.txt").unlink(missing_ok=True)
+            run_ngspice(run_dir, f"{name}_2_{temp:g}c", frontend_deck(header, includes, vdd, [temp], first=first))
+            points[temp] = operating_points(read_sweep(run_dir / "frontend_0.txt"))
+        except ParamsError as error:
+            raise ParamsError(f"the opened front-end runs at {vdd:g} V, {temp:g} C failed twice: {failure}; {error}") from None
+    return {temp: points[temp] for temp in temps}
 
 
 def interpolate(params, temp):
@@ -650,7 +698,8 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     any_temp = supply_header(header, run_dir, supply)
     includes = probed_includes(netlist_includes(netlist), run_dir)
 
-    runs = [float(temp) for temp in (block_temps if block_temps is not None else temps)]
+    # Hot first: the search and the wide grid converge faster there than at -40 C.
+    runs = sorted((float(temp) for temp in (block_temps if block_temps is not None else temps)), reverse=True)
     guess = None
     if centres is not None:
         guess = [[centre_at({t: value[swap] for t, value in centres.items()}, temp) for swap in (0, 1)]

@@ -1,51 +1,59 @@
 # ============================================================================
-# test_model_accuracy.py  Trim, worst error and model word parsing
+# test_model_accuracy.py  Trim, worst error, supply shift and model words
 # ============================================================================
 
 import pytest
 
-from benches.model_accuracy import AccuracyError, signed_worst, trimmed_errors
+from benches.model_accuracy import (AccuracyError, signed_worst, supplies_read, supply_shift,
+                                    trimmed_errors)
 from benches.model_run import ModelRunError, read_words
 from escat.linearizer import KELVIN
 
 TEMPS = (-40, 0, 25, 85, 125)
 
 
-def ptat_readings(gain, shifts=None):
+def ptat_readings(gain, vdd=3.3, shifts=None):
     shifts = shifts or {}
-    return {t: gain * (t + KELVIN) - KELVIN + shifts.get(t, 0.0) for t in TEMPS}
+    return {(vdd, t): gain * (t + KELVIN) - KELVIN + shifts.get(t, 0.0) for t in TEMPS}
 
 
 def test_trim_removes_a_ptat_gain_error():
-    errors = trimmed_errors(ptat_readings(1.02))
+    readings = ptat_readings(1.02)
+    errors = trimmed_errors(readings, readings[(3.3, 25)])
     assert all(abs(error) < 1e-9 for error in errors.values())
 
 
 def test_trim_keeps_a_known_error_with_its_sign_and_size():
-    errors = trimmed_errors(ptat_readings(0.97, {125: 0.97 * 0.8, -40: -0.97 * 0.3}))
-    assert errors[125] == pytest.approx(0.8, abs=1e-9)
-    assert errors[-40] == pytest.approx(-0.3, abs=1e-9)
-    assert errors[25] == pytest.approx(0.0, abs=1e-12)
+    readings = ptat_readings(0.97, shifts={125: 0.97 * 0.8, -40: -0.97 * 0.3})
+    errors = trimmed_errors(readings, readings[(3.3, 25)])
+    assert errors[(3.3, 125)] == pytest.approx(0.8, abs=1e-9)
+    assert errors[(3.3, -40)] == pytest.approx(-0.3, abs=1e-9)
+    assert errors[(3.3, 25)] == pytest.approx(0.0, abs=1e-12)
 
 
-def test_trim_scales_an_offset_at_25c_as_a_gain():
-    readings = {25: 26.0, 125: 126.0}
-    errors = trimmed_errors(readings)
-    gain = (25 + KELVIN) / (26 + KELVIN)
-    assert errors[125] == pytest.approx(gain * (126 + KELVIN) - KELVIN - 125, abs=1e-9)
-    assert errors[125] < 0
+def test_trim_from_3v3_applies_to_another_supply():
+    # the part reads 0.5 C high at 25 C on 2.5 V, trimmed on 3.3 V
+    trim = 25.0 + 0.2
+    readings = {(2.5, 25): 25.5, (2.5, 125): 125.0}
+    errors = trimmed_errors(readings, trim)
+    gain = (25 + KELVIN) / (trim + KELVIN)
+    assert errors[(2.5, 25)] == pytest.approx(gain * (25.5 + KELVIN) - KELVIN - 25, abs=1e-9)
+    assert errors[(2.5, 25)] == pytest.approx(0.3 * gain, abs=1e-3)
+    assert errors[(2.5, 125)] < 0
 
 
-def test_trim_needs_a_reading_at_25c():
+def test_trim_needs_its_reading():
     with pytest.raises(AccuracyError):
-        trimmed_errors({-40: -40.0, 125: 125.0})
+        trimmed_errors({(2.5, -40): -40.0, (2.5, 125): 125.0}, None)
 
 
 @pytest.mark.parametrize("errors, expected", [
-    ({-40: -1.5, 25: 0.0, 125: 1.2}, (-1.5, -40)),
-    ({-40: -1.2, 25: 0.0, 125: 1.5}, (1.5, 125)),
-    ({125: 1.2, 25: 0.0, -40: -1.5}, (-1.5, -40)),
-    ({125: 1.5, 25: 0.0, -40: -1.2}, (1.5, 125)),
+    ({(2.5, -40): -1.5, (3.3, 25): 0.0, (3.6, 125): 1.2}, (-1.5, (2.5, -40))),
+    ({(2.5, -40): -1.2, (3.3, 25): 0.0, (3.6, 125): 1.5}, (1.5, (3.6, 125))),
+    ({(3.6, 125): 1.2, (3.3, 25): 0.0, (2.5, -40): -1.5}, (-1.5, (2.5, -40))),
+    ({(3.6, 125): 1.5, (3.3, 25): 0.0, (2.5, -40): -1.2}, (1.5, (3.6, 125))),
+    ({(2.5, 125): 0.4, (3.6, 125): -0.7}, (-0.7, (3.6, 125))),
+    ({(3.6, 125): 0.4, (2.5, 125): -0.7}, (-0.7, (2.5, 125))),
 ])
 def test_signed_worst_keeps_the_sign_in_both_orders(errors, expected):
     assert signed_worst(errors) == expected
@@ -54,6 +62,25 @@ def test_signed_worst_keeps_the_sign_in_both_orders(errors, expected):
 def test_signed_worst_of_nothing_fails():
     with pytest.raises(AccuracyError):
         signed_worst({})
+
+
+def test_supply_shift_takes_the_lowest_supply_read():
+    readings = {(2.5, 25): 25.30, (3.3, 25): 25.10, (3.6, 25): 25.05, (2.5, 125): 125.0}
+    assert supply_shift(readings, 25.10) == pytest.approx(0.20)
+    assert supply_shift({(3.6, 25): 25.05, (3.6, -40): -40.0}, 25.10) == pytest.approx(-0.05)
+
+
+def test_supply_shift_needs_a_reading_at_25c():
+    with pytest.raises(AccuracyError):
+        supply_shift({(2.5, -40): -40.0}, 25.1)
+    with pytest.raises(AccuracyError):
+        supply_shift({(2.5, 25): 25.0}, None)
+
+
+def test_tt_reads_the_whole_supply_range():
+    assert supplies_read("tt", 3.3) == [2.5, 3.3, 3.6]
+    assert supplies_read("slow_cold", 2.5) == [2.5]
+    assert supplies_read("fast_hot", 3.6) == [3.6]
 
 
 def test_words_are_read_in_order():

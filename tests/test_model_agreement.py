@@ -8,7 +8,9 @@ import pytest
 from benches import model_agreement as ma
 from benches.model_params import ModelParams
 
-PARAMS = ModelParams(27.0, {"c1": 50e-12, "ip": 0.5e-6})
+UNIT = {f"{quantity}_s{s}_c{c}": value for s in (0, 1) for c in (0, 1)
+        for quantity, value in (("k", 1.0), ("drop", 0.05), ("r1", 1e5))}
+PARAMS = ModelParams(27.0, {"c1": 50e-12, "dac_a": 0.0, "dac_b": 6.0, **UNIT})
 DELAY = 0.6e-6
 
 
