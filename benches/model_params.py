@@ -41,12 +41,13 @@ WIDE = 3                   # step multiple for the first temperature of a deck w
 COARSE = (0.8, 1.4, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
 GATE_BELOW_VDD = 1.1
-# With selft=0 the npn's thermal node is left nearly singular, and an
-# operating point reached from a far state (VG at the end of a coarse
-# sweep) once held the low group's V_BE 12 mV high at its own current.
-# The two segments of a swap state see the same front end, so their sensed
-# R1 drops at the same VG must agree; they did within 1 nV otherwise.
-SAME_STATE_V = 1e-6
+# An operating point reached from a far state (VG at the end of a coarse
+# sweep, slow_cold at -40 C) once held the low group's V_BE 12 mV high at
+# its own current, and the sensed R1 drop 86 uV off. The two segments of a
+# swap state see the same front end, so their sensed R1 drops at the same
+# VG must agree: within 1 nV at tt, and within 5 uV with gmin at 1e-10 or
+# after a swap step at -40 C.
+SAME_STATE_V = 20e-6
 # ngspice's own gmin stepping takes about 400 iterations from a cold start
 # of this circuit and 140 with a factor of 2, at every temperature tried.
 # At reltol 1e-3 a point's solution depended on the path to it by up to

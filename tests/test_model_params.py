@@ -229,7 +229,7 @@ def test_search_deck_sweeps_the_first_segment_down_from_vdd():
 def test_segments_that_disagree_on_the_front_end_fail():
     sweep = synthetic_sweep()
     second = range(mp.POINTS, 2 * mp.POINTS)
-    sweep["vr1"] = [value + (12e-6 if n in second else 0.0) for n, value in enumerate(sweep["vr1"])]
+    sweep["vr1"] = [value + (86e-6 if n in second else 0.0) for n, value in enumerate(sweep["vr1"])]
     with pytest.raises(mp.ParamsError, match="another DC solution"):
         mp.operating_points(sweep)
 
