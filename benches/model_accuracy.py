@@ -2,14 +2,13 @@
 # model_accuracy.py  Trimmed inaccuracy of the model in precise mode
 # ============================================================================
 
-import importlib
 import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
-from benches import model_params
+from benches import a1_residual, model_params
 from benches.model_run import ModelRunError, compile_model, read_words, run_model
 from escat.linearizer import load_coefficients, mu_to_celsius, trim_gain, trimmed_celsius
 from escat.words import WordError, mu_from_word
@@ -74,14 +73,12 @@ def residual_for(run_dir, vdd, corner_temp):
     """A1's clocked mean input difference at vdd, or None when switched off."""
     if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
         return None
-    try:
-        a1_residual = importlib.import_module("benches.a1_residual")
-    except ImportError:
-        raise AccuracyError("benches/a1_residual.py is missing, so A1's residual cannot be run") from None
     header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
-    includes = model_params.netlist_includes(os.environ["SIGNOFF_NETLIST"],
-                                             model_params.CELLS + ("escat_lshift_up", "escat_ctrl"))
-    return a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v")
+    includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
+    try:
+        return a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v")
+    except a1_residual.ResidualError as error:
+        raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
 
 
 def convert(run_dir, program, vdd, params_by_temp, coefficients, temps):
