@@ -1,15 +1,80 @@
 # Operating point of the model's block runs
 
-The model's parameters come from runs of the front end, A1 and bias with X held at V_BEH through a 0 V probe, in every swap, chopper and BS state, and from small decks of A2, int2 and C1 (benches/model_params.py).
+## 1 Method
 
-## DC sweeps
+The model's parameters come from DC runs of the front end, A1 and bias with the I_P loop opened at the mirror gate (benches/model_params.py). VG is driven by a source and A1 is nulled by an ideal source at its input, which holds A1's output at VG, so each point is a plain DC solution with A1 at the output level and input common mode of the closed loop. X is held at V_BEH through a 0 V probe, as before. The operating point of a state is the VG where the sensed R1 drop (VR1 - VBEH at A1's inputs) meets A1's input offset in that chopper state, and every quantity is taken there from the cubic through the four grid points around it.
 
-The first version swept temperature in one DC deck with the states as the outer steps. A nested sweep restarts the operating point at every outer step, 560 to 900 Newton iterations each, or up to 40,000 when it falls back to a transient. At tt without mismatch the deck took 37 CPU-s, and in every mismatch sample tried the operating point that opens an outer step failed at 125 °C. Gmin stepping, source stepping, ngspice's transient operating point (optran), rshunt 1e12, itl2 up to 400 and either reltol (1e-3 or 1e-5) did not cure it, and which points converged changed with reltol in no consistent direction. A sweep with the states inside and temperature outside (`dc vu 0 7 1 temp 125 -40 -15`) was tried once at tt without mismatch: it stopped after 57 of 96 points in 68 CPU-s, and the order used before stopped after 73 points in 148 CPU-s.
+One DC sweep a temperature runs four segments of seven points, 8 mV apart. A segment holds a swap state with either chopper 0 and BS 0 or chopper 1 and BS 1. The front end does not see the chopper and A1 does not see BS, so the two segments of a swap state give all four of its states on one grid, centred between the two chopper states' crossings. The first temperature of a deck (125 °C, the hottest) is found by a coarse search of its own and swept on a grid three times wider; each later one is centred on the crossings before it. The other supplies of a sample take their centres from the first deck, moved with VDD.
 
-## Transients from a supply ramp
+The low-branch current is read by a 0 V source inserted in a copy of the netlist between TA (or TB) and the R1 unit that touches it. On mismatch sample 1 at tt the inserted sources changed no node voltage of an operating point by more than 2 pV, and the expanded decks listed the same drawn values for the devices compared. The parameters then follow from the crossing:
 
-The front end now runs as a transient at each block temperature. The supply ramps from 0 V, so no operating point is searched for, and the controls step through the eight states and a ninth with X 10 mV lower, 10 µs apart and 25 µs after the swap step. Each value is read 0.5 µs before the state ends. reltol 1e-3 read within 0.2 µV and 6 ppm of the currents read at 1e-4. Runs at 125 °C and -15 °C first stopped with "timestep too small" early in the 5 µs ramp, near zero current. The ramp is now 10 µs, the step is held to 100 ns for the first 12 µs by a breakpoint source, as in the conversion bench, and a run that stops is tried again on a 13 µs and then a 17 µs ramp.
+| Parameter | Taken as |
+|---|---|
+| vbeh, drop | V_BEH and TA - BA (TB - BB once swapped) at the state's crossing |
+| r1 | drop over the low-branch current, large-signal |
+| k | the step of the current into X between BS = 0 and BS = 1, over (b - a) times the low-branch current |
+| r2 | V_BEH over the current into X on BS = 1 less a·k·I_low, averaged over the four states |
+| A2, C1, int2 | one DC sweep of A2 and int2 lifted past both limits at each supply, and C1 and int2 at 1 kHz once a sample |
 
-A run costs about 8 CPU-s, so model_accuracy runs the front end at four temperatures (-40, 10, 60 and 125 °C) and takes the values at the model's eight temperatures from the cubic through them. At tt without mismatch the trimmed errors from the cubic were within 0.018 °C of those from a run at each of the eight temperatures (signoff sim of model_accuracy at tt, -0.058 °C worst at 125 °C against -0.061 °C). A sample takes about 40 CPU-s with the eight model conversions in Icarus, against the 10 s that the CI budget gives it.
+A1's residual after chopping comes from a clocked run at the corner's temperature at each supply (benches/a1_residual.py). The clocked mean less the mean of the two static chopper states' offsets is added to the R1 drop in both chopper states. The clocked run places its instances in the order of the macro, while the block runs start with the bias, so in a mismatch sample the two runs hold different draws of A1. The static mean moved by 1.6 µV between three tt samples at one temperature, which bounds that error.
 
-Deriving the BS = 1 currents from V_BEH and the conductance at X instead of running those states was tried once and moved the worst error to -1.07 °C at 125 °C. The conductance from a 10 mV step differs from V_BEH/R2 by 0.7 %, so every state is run.
+## 2 Earlier attempts
+
+The first version swept temperature in one DC deck with the loop closed. The operating point failed at 125 °C in every mismatch sample tried, whatever the gmin stepping, source stepping, rshunt, itl2 or reltol. Transients from a supply ramp then replaced it, at about 8 CPU-s a block temperature, and a model_accuracy sample took 40 to 45 CPU-s alone. A closed loop through an ideal gain source of 100 or 1e6 failed its operating point in the same way, which is why the gate is driven and the crossing is interpolated.
+
+## 3 Hazards of the opened runs
+
+These were met while the runs were brought up and each has a guard in the code.
+
+| Hazard | Seen | Handling |
+|---|---|---|
+| A cold operating point needs gmin stepping | 350 to 500 iterations a temperature | noopiter and gminfactor 2: 130 to 150 |
+| Newton's result depends on the path at reltol 1e-3 | 10 µV in V_BEH, 0.16 % in the DAC current between grids | reltol 1e-5 in these decks: 50 nV and 0.4 ppm |
+| An operating point reached from the end of the coarse sweep at slow_cold, -40 °C held the low group's V_BE 12 mV high at its own current | the sensed R1 drop 86 µV off in one segment | the two segments of a swap state must agree within 20 µV at every VG, or that temperature is run again from a search of its own |
+| The coarse search over 0.6 to 1.8 V below VDD in 0.1 V steps | 12.7 CPU-s at slow_cold | 0.8 to 1.4 V below VDD |
+
+## 4 Against the closed-loop transients
+
+The code of commit 5f84d4c was run beside the new code without mismatch at tt, 27 °C and at fast_hot, 125 °C, each at one block temperature (scratch scripts outside the worktree). The old deck set gmin to 1e-10 where the header sets 1e-11, and gmin alone moves the R1 drop by 20 to 38 µV, so the new runs were repeated with gmin 1e-10. The table gives the largest difference, new less old, over the eight states.
+
+| Quantity | tt, 27 °C, gmin 1e-10 | tt, header gmin | fast_hot, 125 °C, gmin 1e-10 | fast_hot, header gmin |
+|---|---|---|---|---|
+| V_BEH | -3.8 µV | -13.7 µV | 9.6 µV | -9.8 µV |
+| R1 drop | -7.7 µV | -37.5 µV | 19.9 µV | -26.8 µV |
+| current into X, BS = 0 | -0.027 % | -0.136 % | -0.012 % | -0.052 % |
+| current into X, BS = 1 | 0.0002 % | 0.0017 % | -0.002 % | 0.0014 % |
+
+The old transient drops scatter by up to 19 µV between the two BS states of one swap and chopper state, which share a crossing, so most of the remaining difference is the old runs' own. A2's gain and offset, C1, int2 and the output limits agree within 0.01 %. VREF differs by 1 mV because the transient read it before the divider had settled. r2 is now the large-signal V/I and lies 1.9 % below the old small-signal value, as intended.
+
+Over 128 fast cycles (benches/model_count_top.sv) the old model on the old parameters and the new model on the new parameters gave the same counts, and the corrected counts below.
+
+| Corner | Count | Corrected, old | Corrected, new, gmin 1e-10 | Corrected, new, header gmin |
+|---|---|---|---|---|
+| tt, 27 °C | 68 | 67.1945 | 67.1928 | 67.1585 |
+| fast_hot, 125 °C | 93 | 92.3806 | 92.3797 | 92.3698 |
+
+model_accuracy with gmin 1e-10 and the residual set to zero, at the corner's supply, matched the old bench's trimmed errors within 0.004 °C at tt (-0.0624 against -0.0661 °C at 125 °C) and within 0.005 °C at fast_hot (0.3278 against 0.3286 °C at 125 °C). With the header's gmin the worst errors at 125 °C move to +0.017 °C (tt) and +0.400 °C (fast_hot).
+
+## 5 Supply range
+
+A part is trimmed once, at 25 °C and 3.3 V. The bench reads eight temperatures from -40 to 125 °C at the corner's supply, and at tt at 2.5, 3.3 and 3.6 V. The figures below come from `signoff sim signoff/escat.toml model_accuracy --corner C --samples 0 -j 2`, once with the residual and once with ESCAT_A1_RESIDUAL=zero.
+
+| Corner | inaccuracy_c | supply_shift_c | inaccuracy_c, no residual | supply_shift_c, no residual |
+|---|---|---|---|---|
+| tt | -0.108 | -0.107 | +0.022 | -0.004 |
+| slow_cold | -0.787 | -0.152 | -0.605 | -0.006 |
+| fast_hot | +0.367 | +0.030 | +0.400 | +0.001 |
+
+The clocked means were -6.4, 23.6 and 39.6 µV at tt (2.5, 3.3 and 3.6 V, 27 °C), -2.3 and 40.5 µV at slow_cold (2.5 and 3.3 V, -40 °C) and 33.6 and 44.5 µV at fast_hot (3.3 and 3.6 V, 125 °C). The static chopper states' mean was about 6 µV, so the residual itself moves the 2.5 V readings by about -0.1 °C against the trim at 3.3 V.
+
+## 6 Cost
+
+The model now integrates each interval between clock edges in closed form, because the current into X is constant there apart from A2's leak through R2. One precise conversion takes 0.07 CPU-s in Icarus (0.28 s with the earlier five Euler steps a half cycle), and the words are the same to the last bit. The CPU time of a sample alone, from the runs of section 5:
+
+| Corner | Block runs and model | A1 residual runs | Sample |
+|---|---|---|---|
+| tt, three supplies | 14.3 s | 3 × 9 to 11 s | 49.2 s |
+| slow_cold, 2.5 V and the trim at 3.3 V | 10.1 s | 2 × 10 to 12 s | 35.0 s |
+| fast_hot, 3.6 V and the trim at 3.3 V | 6.4 s | 2 × 9 to 11 s | 25.2 s |
+
+Three mismatch samples without the residual took 14.1 to 15.9 s at tt, 8.4 to 9.2 s at slow_cold and 7.4 to 8.1 s at fast_hot. A front-end deck costs about 0.65 s to read and 1.9 ms a Newton iteration, and a temperature takes 300 to 800 iterations, so the block runs miss the 10 s of the CI budget at tt and reach it only just at slow_cold. The residual runs alone exceed it at every corner.
