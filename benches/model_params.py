@@ -40,7 +40,7 @@ STEP = 0.008               # V of VG between points
 WIDE = 3                   # step multiple for the first temperature of a deck without centres, and for a retry
 COARSE = (0.8, 1.4, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
-GATE_BELOW_VDD = 1.1
+GATE_BELOW_VDD = 1.12      # VG below VDD at 125 C: 1.09 to 1.15 V over the corners, within 7 mV in mismatch
 # An operating point reached from a far state (VG at the end of a coarse
 # sweep, slow_cold at -40 C) once held the low group's V_BE 12 mV high at
 # its own current, and the sensed R1 drop 86 uV off. The two segments of a
@@ -618,13 +618,14 @@ def search_run(run_dir, name, header, includes, vdd, temp):
 def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
     """Crossings at each temperature.
 
-    A temperature whose sweep misses a crossing or holds another DC
-    solution is run again in a deck of its own, from its own search and on
-    the wide grid.
+    Without centres the first temperature's wide grid sits GATE_BELOW_VDD
+    below VDD. A temperature whose sweep misses a crossing or holds another
+    DC solution is run again in a deck of its own, from its own search and
+    on the wide grid.
     """
     failures = {}
     try:
-        first = None if centres is not None else search_run(run_dir, f"{name}_search", header, includes, vdd, temps[0])
+        first = None if centres is not None else vdd - GATE_BELOW_VDD
         for number in range(len(temps)):
             (run_dir / f"frontend_{number}.txt").unlink(missing_ok=True)
         run_ngspice(run_dir, f"{name}_1", frontend_deck(header, includes, vdd, temps, centres, first=first))
