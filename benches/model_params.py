@@ -700,7 +700,7 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     any_temp = supply_header(header, run_dir, supply)
     includes = probed_includes(netlist_includes(netlist), run_dir)
 
-    # Hot first: the search and the wide grid converge faster there than at -40 C.
+    # Hot first: GATE_BELOW_VDD is set for 125 C, and the wide grid converges faster there than at -40 C.
     runs = sorted((float(temp) for temp in (block_temps if block_temps is not None else temps)), reverse=True)
     guess = None
     if centres is not None:

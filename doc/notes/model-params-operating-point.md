@@ -16,7 +16,7 @@ The low-branch current is read by a 0 V source inserted in a copy of the netlist
 | r2 | V_BEH over the current into X on BS = 1 less a·k·I_low, averaged over the four states |
 | A2, C1, int2 | one DC sweep of A2 and int2 lifted past both limits at each supply, and C1 and int2 at 1 kHz once a sample |
 
-A1's residual after chopping comes from a clocked run at the corner's temperature at each supply (benches/a1_residual.py). The clocked mean less the mean of the two static chopper states' offsets is added to the R1 drop in both chopper states. The clocked run places its instances in the order of the macro, while the block runs start with the bias, so in a mismatch sample the two runs hold different draws of A1. The static mean moved by 1.6 µV between three tt samples at one temperature, which bounds that error.
+A1's residual after chopping comes from a clocked run at the corner's temperature at each supply (benches/a1_residual.py). The clocked mean less the mean of the two static chopper states' offsets is added to the R1 drop in both chopper states. The clocked run places its instances in the order of the macro, while the block runs start with the bias, so in a mismatch sample the two runs hold different draws of A1. The static mean moved by 1.6 µV between three tt samples at one temperature, which bounds that error. The deck for the trim reading at slow_cold and fast_hot runs at 25 °C only, so its static mean is taken there rather than at the corner's temperature, which moves it by 2 to 3 µV.
 
 ## 2 Earlier attempts
 
