@@ -65,6 +65,16 @@ A part is trimmed once, at 25 °C and 3.3 V. The bench reads eight temperatures 
 | slow_cold | -0.787 | -0.152 | -0.605 | -0.006 |
 | fast_hot | +0.367 | +0.030 | +0.400 | +0.001 |
 
+Three mismatch samples a corner (`--samples 3`) read as follows, with the residual.
+
+| Corner | inaccuracy_c | supply_shift_c | CPU a sample |
+|---|---|---|---|
+| tt | -1.247 and -0.251 (sample 2 failed) | -0.070 and -0.091 | 48 to 51 s |
+| slow_cold | -1.922 to -0.598 | -0.184 to -0.106 | 27 to 36 s |
+| fast_hot | -0.768 to +0.555 | +0.030 to +0.049 | 20 to 22 s |
+
+In tt sample 2 the clocked residual run at 3.3 V stopped at its operating point ("timestep too small" at an npn), so the sample failed. Without the residual the same three samples read -1.183 to +0.268 °C at tt, -1.814 to -0.421 °C at slow_cold and -0.782 to +0.583 °C at fast_hot.
+
 The clocked means were -6.4, 23.6 and 39.6 µV at tt (2.5, 3.3 and 3.6 V, 27 °C), -2.3 and 40.5 µV at slow_cold (2.5 and 3.3 V, -40 °C) and 33.6 and 44.5 µV at fast_hot (3.3 and 3.6 V, 125 °C). The static chopper states' mean was about 6 µV, so the residual itself moves the 2.5 V readings by about -0.1 °C against the trim at 3.3 V.
 
 ## 6 Cost
