@@ -264,13 +264,21 @@ def count_run(counter, rows=None, params="base.params", name="run"):
 
 
 def shifted_params(counter, bit, current, name):
-    """The test parameters with the current into X raised by `current` on one BS level."""
+    """The test parameters with the current into X raised by `current` on one BS level.
+
+    The DAC coefficient of that level grows by `current` over the unit
+    current k*drop/r1, which every state of the test parameters shares.
+    """
     directory, _ = counter
+    values = {fields[0]: fields[1] for fields in (line.split() for line in PARAMS.read_text().splitlines())
+              if fields and not fields[0].startswith("#")}
+    unit = float(values["k_s0_c0"]) * float(values["drop_s0_c0"]) / float(values["r1_s0_c0"])
+    name_of_level = "dac_a" if bit else "dac_b"
     lines = []
     for line in PARAMS.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("inet_") and fields[0].endswith(f"_b{bit}"):
-            line = f"{fields[0]} {float(fields[1]) + current:.12g}"
+        if fields and fields[0] == name_of_level:
+            line = f"{fields[0]} {float(fields[1]) + current / unit:.12g}"
         lines.append(line)
     (directory / name).write_text("\n".join(lines) + "\n")
     return name
