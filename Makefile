@@ -5,7 +5,6 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/escat.toml
-SIDE    := signoff/escat_core.toml signoff/escat_crossed.toml
 SETUP   := build/.setup
 
 .PHONY: sim check test pending signoff fit setup clean
@@ -32,17 +31,20 @@ pending:
 	@cat signoff/pending
 
 # Every configuration runs, and the step fails if any of them failed. The
-# core and the crossed corners run on two cores beside the whole macro, whose
-# last conversions leave cores idle, and their logs follow its own.
+# core and the crossed corners share the cores first, then the whole macro
+# takes them all, so no more runs start at once than there are cores.
+CORES        ?= $(shell nproc)
+CORE_JOBS    := $(shell echo $$(( $(CORES) > 2 ? $(CORES) * 3 / 4 : 1 )))
+CROSSED_JOBS := $(shell echo $$(( $(CORES) - $(CORE_JOBS) > 0 ? $(CORES) - $(CORE_JOBS) : 1 )))
+
 signoff: $(SETUP) extract
 	@mkdir -p build/logs
-	@status=0; pids=""; \
-	for config in $(SIDE); do \
-	    $(SIGNOFF) run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(SIDE); do cat build/logs/$$(basename $$config .toml).log; done; \
+	@status=0; \
+	$(SIGNOFF) run -j $(CORE_JOBS) signoff/escat_core.toml > build/logs/escat_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j $(CROSSED_JOBS) signoff/escat_crossed.toml > build/logs/escat_crossed.log 2>&1 & crossed=$$!; \
+	wait $$core || status=1; wait $$crossed || status=1; \
+	cat build/logs/escat_core.log build/logs/escat_crossed.log; \
+	$(SIGNOFF) run -j $(CORES) $(CONFIG) || status=1; \
 	exit $$status
 
 fit: $(SETUP)
