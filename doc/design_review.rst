@@ -34,20 +34,20 @@ and case 31 in the front end's own sweep over the three corners.
      - The two npn groups swap roles every 64 cycles. Each group has its own R1, units are
        steered in the mirror drains, and V_BEH is sensed below R1 through switches that carry
        no current. Four or more instances a group.
-     - inaccuracy row (not built); convert swaps at cycle 64
+     - inaccuracy row; convert swaps at cycle 64
    * - 2
      - A sinc² filter over a 128-cycle window leaves 0.13 °C rms at 125 °C, above the
        0.1 °C fast-mode resolution.
      - serious
      - The decimator filters the free-running bitstream. See also case 16.
-     - resolution_fast row (not built)
+     - resolution_fast row
    * - 3
      - The PTAT trim removes a PTAT shift of V_BE only at 25 °C. The slow corner leaves
        about 0.75 °C at 125 °C in every sample, which the error budget did not carry.
      - serious
      - The budget carries a 0.75 °C mean term and 1.2 °C or less at 3 sigma. Mirror unit
        mismatch is held to 0.3 % (sigma).
-     - inaccuracy row at all three corners (not built)
+     - inaccuracy row at all three corners
    * - 4
      - Shorting C1 at reset started int1 at V_BEH instead of VREF, adding about one count
        to a 128-cycle count, and the comparator had no reset.
@@ -56,7 +56,7 @@ and case 31 in the front end's own sweep over the three corners.
        Counting starts at the first CLK edge after RST_N rises. A2 first followed V_BEH onto X,
        which kicked OUT1 by 0.9 V at release. It now follows VREF on its own output while both
        DAC switches rest X on the dumper (doc/notes/int1-reset-release-glitch.md).
-     - convert from reset; model_agreement row (not built)
+     - convert from reset; model_agreement row
    * - 5
      - A ratioed up-shifter at ss, -40 °C, VDD = 3.6 V and VDDD = 1.08 V has 0.2 V of NMOS
        overdrive against a PMOS with 2.8 V and does not flip.
@@ -86,7 +86,7 @@ and case 31 in the front end's own sweep over the three corners.
        raw offset, about 2 °C at 125 °C for 1 mV.
      - serious
      - Block sweeps run both chopper states and average them.
-     - frontend_dc bench; inaccuracy row (not built)
+     - frontend_dc bench; inaccuracy row
    * - 9
      - With a = 1, b = 4, m = 6 the bitstream average reaches 0.87 at 125 °C, close to
        overload.
@@ -98,7 +98,7 @@ and case 31 in the front end's own sweep over the three corners.
        whose true 3-sigma error is 2.3 °C.
      - moderate
      - The model bench prints the signed error of largest magnitude.
-     - model_accuracy bench tests (not built)
+     - model_accuracy bench tests
    * - 11
      - The residual offset is the raw offset times the chopper duty error. 50 µV needs both
        halves equal within about 90 ns, which a bench that drives CH from its own source
@@ -111,7 +111,7 @@ and case 31 in the front end's own sweep over the three corners.
      - The decimator never meets the transistors, so a window one cycle off passes.
      - moderate
      - The convert bench co-simulates the decimator once it exists.
-     - convert and logic_bench rows (not built)
+     - convert and logic_bench rows
    * - 13
      - The run times of the plan sum to about 200 CPU-minutes.
      - moderate
@@ -135,11 +135,10 @@ and case 31 in the front end's own sweep over the three corners.
        temperature only after a 255-cycle window, while the resolution row is met only
        because of that longer window.
      - serious
-     - Open. The decimator must give its first fast result within 128 cycles of reset or of
-       a RANGE change while meeting 0.1 °C rms. One way is to average successive outputs of
-       a shorter sinc² (ratio 32 in fast mode, 256 in precise mode) over a window of 126 or
-       1022 cycles centred on a SWAP edge.
-     - decimator (not built), listed in signoff/pending
+     - The decimator averages successive outputs of a shorter sinc² (ratio 32 in fast mode,
+       256 in precise mode) over a window of 126 or 1022 cycles centred on a SWAP edge, so
+       the first fast result comes 127 edges after reset or a RANGE change.
+     - logic_bench row; resolution_fast row
    * - 17
      - The nine conversions took about 9 CPU-minutes each at reltol 1e-4 and finished at
        586 s of a 600 s time-out. With four more ngspice runs on the machine every
@@ -223,14 +222,14 @@ and case 31 in the front end's own sweep over the three corners.
      - serious
      - model_agreement also prints the count corrected by int1's residual charge from both
        runs, and a goal of the project holds the two within 0.1 count.
-     - model_agreement bench and its goal (not built)
+     - model_agreement bench and its goal
    * - 29
      - A sinc² of ratio 1024 spans 2047 cycles, so the precise word cannot come within 1024
        cycles, and DOUT[23:0] was too narrow for the precise window's sum.
      - moderate
      - Precise mode uses a sinc² of ratio 256 averaged over 512 cycles, centred on a SWAP
        edge, DONE only on full windows, and DOUT is μ scaled to 24 bits.
-     - logic_bench (not built)
+     - logic_bench row
    * - 30
      - The CI budget left out the listed start-up miss and the layout fault, and assumed
        full use of the cores.
@@ -247,3 +246,126 @@ and case 31 in the front end's own sweep over the three corners.
      - Every DAC unit is steered (a = 0, b = 6) and R2 is nine units (m = 4.5), so
        μ = 1 − X/27 runs from 0.30 to 0.72. A DAC step grows from 5 to 6 units.
      - frontend_dc at every corner; convert at every corner (mu, int1_swing_v)
+
+2 Review of the model, logic and drawn core
+============================================
+
+The release with the model, the logic and the drawn core was reviewed in the same way. A fresh clone
+ran the whole CI with the time of every run, the 90 model_accuracy samples were decoded again from
+their words under three trims, and each sample's trimmed error was regressed on its block parameters.
+Cases 32 to 39 come from that review, cases 40 to 44 from a second reading of the plan as changed for
+them, and case 45 from the review's own CI run. Rows that change the mirror, A1 or the core are not
+built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The inaccuracy row misses at slow_cold (−2.33 °C) and fast_hot (+2.07 °C). The trimmed
+       error at 125 °C moves 0.8 to 1.0 °C for each 1 % of error in X, twice the first budget,
+       so the mirror's share is 0.36 to 0.44 °C (sigma) although the unit mismatch (0.33 %)
+       met the 0.3 % asked.
+     - serious
+     - Mirror units matched to about 0.12 % (sigma) and R2 against R1 to 0.1 %, with the budget
+       of the architecture as measured. Not built yet.
+     - inaccuracy row (not met, listed); shares in doc/notes/inaccuracy-mirror-match.md
+   * - 33
+     - A gain on X (an α trim) cancels the mirror's share exactly but widens the corner means
+       to −1.04 °C and +0.70 °C, and an offset on X leaves about ±2.8 °C.
+     - moderate
+     - The trim stays a gain on the kelvin reading, and the mirror is what changes.
+     - the trim comparison in doc/notes/inaccuracy-mirror-match.md
+   * - 34
+     - Each corner was trimmed at its own supply, so a part trimmed once and run from 2.5 to
+       3.6 V was never simulated.
+     - serious
+     - model_accuracy trims every sample at 25 °C and 3.3 V, reads it at the corner's supply
+       (and at 2.5, 3.3 and 3.6 V at tt), and prints the 25 °C shift between the lowest supply
+       read and 3.3 V.
+     - inaccuracy row; supply_shift_c
+   * - 35
+     - The model read a table of lumped state currents, so no line of the error budget could
+       be traced in it.
+     - moderate
+     - The model takes V_BEH, the R1 drop, R1 and R2 as large-signal ratios, the DAC unit
+       ratio k and A2's gain and offset per state, and writes the current into X from them.
+     - model_accuracy and model_agreement on the new model, compared with the old one in
+       doc/notes/model-params-operating-point.md
+   * - 36
+     - The noise estimate held A1's flicker noise unchopped and read 0.101 °C rms at fast_hot.
+     - serious
+     - A1's share (its input-referred noise times its transfer to X) is applied with the
+       chopper's sign every half cycle, and every share and the quantization part alone are
+       printed.
+     - resolution_fast row; model_noise shares
+   * - 37
+     - A model_accuracy sample took 84 s in CI, because the closed I_P loop failed its DC
+       operating point and the block runs fell back to ramped transients.
+     - serious
+     - The block runs open the loop: A1 alone for its offset in each chopper state, and the
+       front end with its mirror gate driven, solved where the R1 drop meets that offset.
+     - cpu_s of model_accuracy, in the README
+   * - 38
+     - CI ran 12 jobs on 8 cores, a rerun conversion ran alone at the end, and the missing-unit
+       fault reran three conversions in the fault stage.
+     - moderate
+     - Never more jobs than cores. The side configurations run beside the whole macro on a share
+       of the eight cores. The missing-unit fault moves to the inaccuracy row once that row is
+       met.
+     - CI time in the README, per stage
+   * - 39
+     - The counts corrected by int1's residual charge differed by +0.17 (tt) and +0.28
+       (slow_cold) against the goal of ±0.1.
+     - moderate
+     - Each candidate is measured in a short run and what closes the gap goes into the model's
+       equations.
+     - model_agreement goal; doc/notes/agreement-corrected-count.md
+   * - 40
+     - The single low-branch unit enters k and p with the same sign, so the two mirror lines
+       add almost linearly, and four times the gate area still leaves about −1.6 °C at
+       slow_cold.
+     - serious
+     - Size for about 0.12 % (sigma), or a low branch of several units, and count the trim
+       reading's noise in the budget. Not built yet.
+     - inaccuracy row (not met, listed)
+   * - 41
+     - The model's chopper states carried only A1's raw offset, which cancels in the model,
+       while the circuit keeps 10, 50 and 69 µV after chopping at 2.5, 3.3 and 3.6 V.
+     - serious
+     - The model takes A1's residual from a short clocked run at the corner and supply. The
+       residual in the circuit is to come down below 20 µV, which is not built yet.
+     - inaccuracy row with the trim at 3.3 V; bias_amp_offset row
+   * - 42
+     - Four times the mirror gate area loads A1 with about 9.5 pF, which could take the I_P
+       loop's phase margin to 42 to 53°.
+     - serious
+     - A1 is recompensated with the new mirror, and loops, startup and the limit-cycle
+       crossing are run again on the redrawn core. Not built yet.
+     - frontend_loop_phase_margin, frontend_startup, make crossings (not built)
+   * - 43
+     - One noise value a cycle would cancel A1's white noise under a chopper sign, and the
+       DAC's noise was applied on every cycle although it reaches X only on BS = 0 cycles.
+     - moderate
+     - The noise sequence has half-cycle steps, and .noise is taken at BS = 0 and BS = 1,
+       the BS = 1 part applied every cycle and the difference only on BS = 0 cycles.
+     - resolution_fast row; model_noise shares
+   * - 44
+     - A single CPU budget hides a fault stage that runs after the spec stage with most
+       cores idle.
+     - serious
+     - The wall time is budgeted per stage, every fault is aimed at a short run where the rows
+       allow, and the decks that mismatch does not touch run as few times as a sample allows.
+     - CI time in the README, per stage
+   * - 45
+     - The kit's PCell library writes its preprocessed modules to the temporary folder under
+       fixed names, so two layout builds at once (faults built side by side) raced and one
+       died with FileNotFoundError.
+     - serious
+     - Every layout build runs with a temporary folder of its own inside its build folder.
+     - the fault stage of CI
