@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from benches import model_params
@@ -18,12 +19,45 @@ HALVES = 4                # half cycles run after the lead
 SETTLED_V = 1e-6          # largest change between the last two windows, half a cycle apart
 TMAX_US = 0.2
 TIMEOUT_S = 60
-STOPPED = re.compile(r"^\s*error|aborted|timestep too small|singular matrix|no convergence", re.I | re.M)
+STOPPED = re.compile(r"^\s*error|aborted|timestep too small|singular matrix|no convergence|transient op started",
+                     re.I | re.M)
 CYCLE = re.compile(r"^\s*(cycle\d+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I | re.M)
+# front-end nodes given a .nodeset from the opened loop's crossing in swap 0, chopper 0
+NODESET_NODES = (("vg", "vg"), ("vbeh", "node_vbeh"), ("vr1", "node_vr1"), ("xfe.ta", "node_ta"),
+                 ("xfe.ba", "node_ba"), ("xfe.tb", "node_tb"), ("xfe.bb", "node_bb"))
 
 
 class ResidualError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Attempt:
+    """One way to the operating point and one time grid.
+
+    With hold, VG is held at the opened loop's crossing through the
+    operating point (.ic) and let go at the start of the transient, which
+    leaves an open-loop problem to the gmin stepping. Otherwise the
+    front-end nodes get a .nodeset there.
+    """
+    hold: bool
+    gmin_factor: float
+    step_ns: float
+
+
+@dataclass(frozen=True)
+class Residual:
+    offset: float
+    attempts: int
+    tried: int
+
+
+# Whether gmin stepping reaches the closed loop's operating point is luck of
+# rounding: over 12 tt samples at 3.3 V it failed 3 times with a factor of
+# 2 and twice with 10, never in the same sample. With VG held, all five
+# passed. A stop in the transient repeats on the same grid, so each attempt
+# also starts the transient with another first step.
+ATTEMPTS = (Attempt(True, 2, 10), Attempt(False, 10, 17), Attempt(True, 10, 7), Attempt(False, 2, 13))
 
 
 # ----------------------------------------------------------------------------
@@ -40,12 +74,27 @@ def windows(halves=HALVES):
     return [(LEAD_US + k * half, LEAD_US + k * half + PERIOD_US) for k in range(halves - 1)]
 
 
-def deck(header, includes, temp, halves=HALVES):
+def nodesets(gate, vdd_shift=0.0):
+    """Node voltages at the opened loop's crossing in swap 0, chopper 0, from ModelParams.gate.
+
+    VG follows the supply, so vdd_shift moves it when the crossing comes
+    from a run at another supply.
+    """
+    try:
+        values = {node: gate[key] for node, key in NODESET_NODES if key != "vg"}
+        values["vg"] = gate["s0_c0"] + vdd_shift
+    except KeyError as error:
+        raise ResidualError(f"the block runs give no {error.args[0]} to start the operating point from") from None
+    return {node: values[node] for node, _ in NODESET_NODES}
+
+
+def deck(header, includes, temp, halves=HALVES, start=None, attempt=ATTEMPTS[0]):
     """A1 chopping in the front end, clocked through the up shifter and escat_ctrl, from its operating point.
 
     The loop starts from the DC operating point with CLK low instead of a
     supply ramp. RST_N and SWAP stay low, int1 is held in reset and both DAC
     switches of every unit are closed, as the comparator holds them in reset.
+    start maps nodes to voltages for a .nodeset.
     """
     stop = LEAD_US + halves * PERIOD_US / 2
     lines = [
@@ -66,16 +115,17 @@ def deck(header, includes, temp, halves=HALVES):
         "VBSH   bsh    0  {vdd}",
         "VBSHB  bshb   0  {vdd}",
         "",
-        "* Clock path, bias, front end, A1 and int1 in reset. The instances keep",
-        "* the order of the bias_amp_offset bench, because every instance draws",
-        "* its mismatch from the seed in turn.",
+        "* Bias, front end and A1 come first, in the order of the block runs,",
+        "* because every instance draws its mismatch from the seed in turn.",
+        "Xbias  vdd 0 iba1 iba2 ibi2 vref  escat_bias",
+        "Xfe    vdd 0 vg swh swhb bsh bshb vbeh vr1 x  escat_frontend",
+        "Xa1    vdd 0 vr1 vbeh vg iba1 ch chb  escat_biasamp",
+        "",
+        "* clock path and int1 in reset",
         "XLC    vdd vddd 0 clk clki clkib  escat_lshift_up",
         "XLR    vdd vddd 0 rst_n rstni rstnib  escat_lshift_up",
         "XLS    vdd vddd 0 swap swi swib  escat_lshift_up",
         "XCT    vdd 0 clki clkib swi swib rstni rstnib ch chb clkh swh swhb rsth rsthb  escat_ctrl",
-        "Xbias  vdd 0 iba1 iba2 ibi2 vref  escat_bias",
-        "Xfe    vdd 0 vg swh swhb bsh bshb vbeh vr1 x  escat_frontend",
-        "Xa1    vdd 0 vr1 vbeh vg iba1 ch chb  escat_biasamp",
         "Xint1  vdd 0 vbeh x out1 vref iba2 rsth rsthb  escat_int1",
         "XMLI   ibi2 ibi2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
         "CCLKH  clkh   0  20f",
@@ -83,12 +133,22 @@ def deck(header, includes, temp, halves=HALVES):
         "* The mean is a few microvolts on nodes near 0.7 V. At tt it moved by",
         "* 2.4 to 3.7 uV at reltol 1e-3 or trtol 50, and by 4.5 uV with a 1 us",
         "* step limit between the edges; trtol 15 read within 0.2 uV of the",
-        "* default 7 with a fifth fewer iterations. The operating point always",
-        "* needs gmin stepping, so noopiter skips the direct try.",
-        ".option method=gear reltol=1e-4 trtol=15 rshunt=1e12 noopiter",
+        "* default 7 with a fifth fewer iterations.",
+        f".option method=gear reltol=1e-4 trtol=15 rshunt=1e12 gminfactor={attempt.gmin_factor:g}",
         ".save v(vr1) v(vbeh)",
+    ]
+    if start and attempt.hold:
+        lines += ["", "* VG held at the opened loop's crossing through the operating point",
+                  f".ic v(vg)={start['vg']:.7f}"]
+    elif start:
+        lines += ["", "* opened loop's crossing", ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in start.items())]
+    lines += [
         ".control",
-        f"tran 10n {stop:g}u 0 {TMAX_US:g}u",
+        "* The operating point always needs gmin stepping. Source stepping and",
+        "* the transient operating point are left out: a failed try then costs",
+        "* about 5 s instead of 60, and the next attempt takes over.",
+        "optran 0 1 0 0 10u 0",
+        f"tran {attempt.step_ns:g}n {stop:g}u 0 {TMAX_US:g}u",
         "let diff = v(vr1) - v(vbeh)",
     ]
     for k, (start, end) in enumerate(windows(halves), start=1):
@@ -145,10 +205,27 @@ def run_deck(run_dir, name, text):
     return log
 
 
-def clocked_offset(run_dir, header, includes, temp, name="a1_residual"):
-    """Mean of VR1 - VBEH over whole CLK cycles once A1's loop has settled, in V."""
-    log = run_deck(run_dir, name, deck(header, includes, temp))
-    return settled_mean(read_cycles(log, len(windows())))
+def clocked_offset(run_dir, header, includes, temp, name="a1_residual", start=None, attempts=ATTEMPTS, hold=True):
+    """Mean of VR1 - VBEH over whole CLK cycles once A1's loop has settled, in V, and the attempts it took.
+
+    An attempt that ngspice stops, or whose loop has not settled, is
+    followed by the next, and each keeps its own deck and log (name_1,
+    name_2, ...). Attempts that hold VG are left out without start, or
+    when hold is false because start comes from another supply's crossing.
+    """
+    chosen = [attempt for attempt in attempts if not attempt.hold or (start and hold)]
+    if not chosen:
+        raise ResidualError("no attempt is left to run")
+    failures = []
+    for number, attempt in enumerate(chosen, start=1):
+        try:
+            log = run_deck(run_dir, f"{name}_{number}", deck(header, includes, temp, start=start, attempt=attempt))
+            offset = settled_mean(read_cycles(log, len(windows())))
+        except ResidualError as error:
+            failures.append(f"attempt {number}: {error}")
+            continue
+        return Residual(offset, number, len(chosen))
+    raise ResidualError(f"every one of {len(chosen)} attempts failed: " + "; ".join(failures))
 
 
 def includes_for(netlist):
@@ -168,13 +245,14 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         any_temp = model_params.header_without_temperature(header, run_dir)
-        offset = clocked_offset(run_dir, any_temp, includes_for(netlist), temp)
+        result = clocked_offset(run_dir, any_temp, includes_for(netlist), temp)
     except (OSError, ResidualError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"offset_uv = {1e6 * offset:.3f}")
+    print(f"attempts = {result.attempts}")
+    print(f"offset_uv = {1e6 * result.offset:.3f}")
     print(f"cpu_s = {cpu:.2f}")
     return 0
 

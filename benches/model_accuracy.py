@@ -69,16 +69,29 @@ def supplies_read(corner, corner_vdd):
 # Bench
 # ----------------------------------------------------------------------------
 
-def residual_for(run_dir, vdd, corner_temp):
-    """A1's clocked mean input difference at vdd, or None when switched off."""
-    if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
-        return None
-    header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
-    includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
-    try:
-        return a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v")
-    except a1_residual.ResidualError as error:
-        raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
+def residual_run(run_dir, vdd, corner_temp, results, start=None):
+    """A function for model_params.extract that runs A1's clocked residual at vdd.
+
+    The run starts from the crossing of the block runs at the corner's
+    temperature, or from start (nodesets of another supply's run) where
+    this supply's block runs miss that temperature. Each result goes into
+    results by supply, and None when the residual is switched off.
+    """
+    def run(at_corner):
+        if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
+            results[vdd] = None
+            return None
+        header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
+        includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
+        try:
+            nodes = start if start is not None else a1_residual.nodesets(at_corner.gate)
+            result = a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v",
+                                                start=nodes, hold=start is None)
+        except a1_residual.ResidualError as error:
+            raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
+        results[vdd] = result
+        return result.offset
+    return run
 
 
 def convert(run_dir, program, vdd, params_by_temp, coefficients, temps):
@@ -116,11 +129,17 @@ def main():
         for vdd in order:
             temps = TEMPS if vdd in supplies else (TRIM_TEMP,)
             centres = None if below is None else {temp: [vdd + value for value in pair] for temp, pair in below.items()}
-            residuals[vdd] = residual_for(run_dir, vdd, corner_temp)
+            # The trim deck runs at 25 C alone, so its clocked run starts from
+            # the corner supply's crossing at the corner's temperature.
+            start = None
+            if vdd not in supplies:
+                start = a1_residual.nodesets(model_params.interpolate(first, corner_temp).gate, vdd - corner_vdd)
+            run = residual_run(run_dir, vdd, corner_temp, residuals, start)
             params = model_params.extract(run_dir, temps, block_temps=BLOCK_TEMPS if vdd in supplies else None,
-                                          vdd=vdd, centres=centres, residual=residuals[vdd], loop=loop)
+                                          vdd=vdd, centres=centres, residual=run, loop=loop)
             loop = loop or next(iter(params.values()))
             if below is None:
+                first = params
                 below = {temp: [value.gate[f"centre_s{swap}"] - vdd for swap in (0, 1)] for temp, value in params.items()}
             got, got_words = convert(run_dir, program, vdd, params, coefficients, temps)
             (readings if vdd in supplies else trim_readings).update(got)
@@ -140,8 +159,11 @@ def main():
     (run_dir / ERROR_FILE).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     for vdd in sorted(residuals):
-        value = residuals[vdd]
-        print(f"A1 residual at {vdd:g} V: " + ("set to zero" if value is None else f"{1e6 * value:.2f} uV"))
+        result = residuals[vdd]
+        if result is None:
+            print(f"A1 residual at {vdd:g} V: set to zero")
+        else:
+            print(f"A1 residual at {vdd:g} V: {1e6 * result.offset:.2f} uV, attempt {result.attempts} of {result.tried}")
     if TRIM_VDD not in supplies:
         print(f"trim reading at {TRIM_TEMP} C and {TRIM_VDD:g} V: {trim_reading:.4f} C")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

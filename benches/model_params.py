@@ -67,6 +67,7 @@ def state_name(swap, chop):
 
 
 STATE_NAMES = [state_name(s, c) for s in (0, 1) for c in (0, 1)]
+NODES = ("vbeh", "vr1", "ta", "ba", "tb", "bb")   # node voltages kept at the crossing of swap 0, chopper 0
 STATE_QUANTITIES = ("vbeh", "drop", "r1", "k")
 SCALAR_NAMES = ("r2", "a2_gain", "a2_offset", "vref", "c1", "int2_tau", "int2_zero", "dac_a", "dac_b",
                 "v1_min", "v1_max", "v2_min", "v2_max")
@@ -490,6 +491,7 @@ def operating_points(sweep):
                 "ix_b0": ix[0],
                 "ix_b1": ix[1],
                 "vref": at_gate(own, vg, "vref"),
+                "nodes": {node: at_gate(own, vg, node) for node in NODES},
             }
     return points
 
@@ -589,6 +591,7 @@ def combine(points, probes, scalars, temp, residual=0.0):
     gate = {state_name(s, c): points[(s, c)]["vg"] for s in (0, 1) for c in (0, 1)}
     gate.update({f"offset_{state_name(s, c)}": points[(s, c)]["offset"] for s in (0, 1) for c in (0, 1)})
     gate.update({f"centre_s{s}": (points[(s, 0)]["vg"] + points[(s, 1)]["vg"]) / 2 for s in (0, 1)})
+    gate.update({f"node_{node}": value for node, value in points[(0, 0)]["nodes"].items()})
     return ModelParams(float(temp), ordered, gate)
 
 
@@ -683,9 +686,12 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     to search, from an earlier extract. A2, int2 and C1 run once, at the
     corner's temperature, with V_BEH from the block run nearest to it;
     loop, the ModelParams of an earlier extract of the same sample, lends
-    its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input difference from a clocked run at the corner's
-    temperature, replaces the mean of the two static chopper states there
-    in every R1 drop.
+    its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input
+    difference from a clocked run at the corner's temperature, replaces the
+    mean of the static chopper states there in every R1 drop. It is either
+    a value in V or a function that takes the ModelParams at the corner's
+    temperature, to start the clocked run from its crossing, and returns
+    that value or None.
     """
     run_dir = Path(run_dir)
     try:
@@ -722,6 +728,9 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     shift = 0.0
     if residual is not None:
         at_corner = interpolate(params, corner_temp) if len(params) > 1 else next(iter(params.values()))
+        if callable(residual):
+            residual = residual(at_corner)
+    if residual is not None:
         static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
         shift = residual - sum(static) / len(static)
         params = {temp: combine(values, probes, scalars, temp, shift) for temp, values in points.items()}
