@@ -54,10 +54,11 @@ class Residual:
 
 # Whether gmin stepping reaches the closed loop's operating point is luck of
 # rounding: over 12 tt samples at 3.3 V it failed 3 times with a factor of
-# 2 and twice with 10, never in the same sample. With VG held, all five
-# passed. A stop in the transient repeats on the same grid, so each attempt
-# also starts the transient with another first step.
-ATTEMPTS = (Attempt(True, 2, 10), Attempt(False, 10, 17), Attempt(True, 10, 7), Attempt(False, 2, 13))
+# 2 and twice with 10, and the trim runs at slow_cold and fast_hot failed
+# in 3 of 8 samples with either. With VG held every run tried passed. A
+# stop in the transient repeats on the same grid, so each attempt also
+# starts the transient with another first step.
+ATTEMPTS = (Attempt(True, 2, 10), Attempt(True, 10, 17), Attempt(True, 4, 7), Attempt(False, 10, 13))
 
 
 # ----------------------------------------------------------------------------
@@ -74,18 +75,13 @@ def windows(halves=HALVES):
     return [(LEAD_US + k * half, LEAD_US + k * half + PERIOD_US) for k in range(halves - 1)]
 
 
-def nodesets(gate, vdd_shift=0.0):
-    """Node voltages at the opened loop's crossing in swap 0, chopper 0, from ModelParams.gate.
-
-    VG follows the supply, so vdd_shift moves it when the crossing comes
-    from a run at another supply.
-    """
+def nodesets(gate):
+    """Node voltages at the opened loop's crossing in swap 0, chopper 0, from ModelParams.gate."""
     try:
-        values = {node: gate[key] for node, key in NODESET_NODES if key != "vg"}
-        values["vg"] = gate["s0_c0"] + vdd_shift
+        values = {node: gate["s0_c0" if key == "vg" else key] for node, key in NODESET_NODES}
     except KeyError as error:
         raise ResidualError(f"the block runs give no {error.args[0]} to start the operating point from") from None
-    return {node: values[node] for node, _ in NODESET_NODES}
+    return values
 
 
 def deck(header, includes, temp, halves=HALVES, start=None, attempt=ATTEMPTS[0]):
@@ -205,15 +201,14 @@ def run_deck(run_dir, name, text):
     return log
 
 
-def clocked_offset(run_dir, header, includes, temp, name="a1_residual", start=None, attempts=ATTEMPTS, hold=True):
+def clocked_offset(run_dir, header, includes, temp, name="a1_residual", start=None, attempts=ATTEMPTS):
     """Mean of VR1 - VBEH over whole CLK cycles once A1's loop has settled, in V, and the attempts it took.
 
     An attempt that ngspice stops, or whose loop has not settled, is
     followed by the next, and each keeps its own deck and log (name_1,
-    name_2, ...). Attempts that hold VG are left out without start, or
-    when hold is false because start comes from another supply's crossing.
+    name_2, ...). Attempts that hold VG are left out without start.
     """
-    chosen = [attempt for attempt in attempts if not attempt.hold or (start and hold)]
+    chosen = [attempt for attempt in attempts if not attempt.hold or start]
     if not chosen:
         raise ResidualError("no attempt is left to run")
     failures = []

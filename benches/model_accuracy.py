@@ -15,6 +15,10 @@ from escat.words import WordError, mu_from_word
 
 TEMPS = (-40, -15, 10, 25, 50, 75, 100, 125)
 BLOCK_TEMPS = (-40, 10, 60, 125)   # front-end runs; the model's values between them are cubic
+# The other supplies at tt run at the ends alone and take the curvature of
+# the corner's supply. Over the tt runs without mismatch this moved no R1
+# drop or V_BEH by more than 0.42 uV and no ratio by more than 3 ppm.
+END_TEMPS = (-40, 125)
 TRIM_TEMP = 25
 TRIM_VDD = 3.3
 TT_SUPPLIES = (2.5, 3.3, 3.6)      # read at tt besides the corner's own supply
@@ -69,13 +73,12 @@ def supplies_read(corner, corner_vdd):
 # Bench
 # ----------------------------------------------------------------------------
 
-def residual_run(run_dir, vdd, corner_temp, results, start=None):
-    """A function for model_params.extract that runs A1's clocked residual at vdd.
+def residual_run(run_dir, vdd, corner_temp, results):
+    """A function for model_params.with_residual that runs A1's clocked residual at vdd.
 
     The run starts from the crossing of the block runs at the corner's
-    temperature, or from start (nodesets of another supply's run) where
-    this supply's block runs miss that temperature. Each result goes into
-    results by supply, and None when the residual is switched off.
+    temperature. Each result goes into results by supply, with None when
+    the residual is switched off.
     """
     def run(at_corner):
         if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
@@ -83,13 +86,14 @@ def residual_run(run_dir, vdd, corner_temp, results, start=None):
             return None
         header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
         includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            nodes = start if start is not None else a1_residual.nodesets(at_corner.gate)
             result = a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v",
-                                                start=nodes, hold=start is None)
+                                                start=a1_residual.nodesets(at_corner.gate))
         except a1_residual.ResidualError as error:
             raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
-        results[vdd] = result
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        results[vdd] = (result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
         return result.offset
     return run
 
@@ -122,25 +126,31 @@ def main():
     try:
         coefficients = load_coefficients()
         program = compile_model(run_dir, "words")
-        readings, words, residuals, trim_readings, below, loop = {}, {}, {}, {}, None, None
+        readings, words, residuals, trim_readings, below, loop, first = {}, {}, {}, {}, None, None, None
         order = [corner_vdd] + [vdd for vdd in supplies if vdd != corner_vdd]
         if TRIM_VDD not in supplies:
             order.append(TRIM_VDD)
         for vdd in order:
-            temps = TEMPS if vdd in supplies else (TRIM_TEMP,)
             centres = None if below is None else {temp: [vdd + value for value in pair] for temp, pair in below.items()}
-            # The trim deck runs at 25 C alone, so its clocked run starts from
-            # the corner supply's crossing at the corner's temperature.
-            start = None
-            if vdd not in supplies:
-                start = a1_residual.nodesets(model_params.interpolate(first, corner_temp).gate, vdd - corner_vdd)
-            run = residual_run(run_dir, vdd, corner_temp, residuals, start)
-            params = model_params.extract(run_dir, temps, block_temps=BLOCK_TEMPS if vdd in supplies else None,
-                                          vdd=vdd, centres=centres, residual=run, loop=loop)
+            if first is None:
+                params = model_params.extract(run_dir, TEMPS, block_temps=BLOCK_TEMPS, vdd=vdd)
+                first = params
+            elif vdd in supplies:
+                ends = model_params.extract(run_dir, END_TEMPS, vdd=vdd, centres=centres, loop=loop)
+                params = model_params.bent_like(ends, first, TEMPS)
+            else:
+                # The trim supply runs at the corner's temperature as well,
+                # for the static chopper states and the clocked run's start.
+                both = model_params.extract(run_dir, sorted({TRIM_TEMP, corner_temp}), vdd=vdd, centres=centres,
+                                            loop=loop)
+                at_corner = model_params.at_temperature(both, corner_temp)
+                params = {float(TRIM_TEMP): both[float(TRIM_TEMP)]}
             loop = loop or next(iter(params.values()))
             if below is None:
-                first = params
                 below = {temp: [value.gate[f"centre_s{swap}"] - vdd for swap in (0, 1)] for temp, value in params.items()}
+            run = residual_run(run_dir, vdd, corner_temp, residuals)
+            params = model_params.with_residual(params, run, corner_temp, at_corner if vdd not in supplies else None)
+            temps = sorted(params)
             got, got_words = convert(run_dir, program, vdd, params, coefficients, temps)
             (readings if vdd in supplies else trim_readings).update(got)
             words.update(got_words)
@@ -159,11 +169,12 @@ def main():
     (run_dir / ERROR_FILE).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     for vdd in sorted(residuals):
-        result = residuals[vdd]
-        if result is None:
+        if residuals[vdd] is None:
             print(f"A1 residual at {vdd:g} V: set to zero")
         else:
-            print(f"A1 residual at {vdd:g} V: {1e6 * result.offset:.2f} uV, attempt {result.attempts} of {result.tried}")
+            result, cpu = residuals[vdd]
+            print(f"A1 residual at {vdd:g} V: {1e6 * result.offset:.2f} uV, attempt {result.attempts} of {result.tried}, "
+                  f"{cpu:.1f} CPU-s")
     if TRIM_VDD not in supplies:
         print(f"trim reading at {TRIM_TEMP} C and {TRIM_VDD:g} V: {trim_reading:.4f} C")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

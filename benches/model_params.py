@@ -725,21 +725,70 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
         scalars = {name: loop.gate[f"loop_{name}"] for name in SCALARS}
 
     params = {temp: combine(values, probes, scalars, temp) for temp, values in points.items()}
-    shift = 0.0
-    if residual is not None:
-        at_corner = interpolate(params, corner_temp) if len(params) > 1 else next(iter(params.values()))
-        if callable(residual):
-            residual = residual(at_corner)
-    if residual is not None:
-        static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
-        shift = residual - sum(static) / len(static)
-        params = {temp: combine(values, probes, scalars, temp, shift) for temp, values in points.items()}
     for value in params.values():
-        value.gate["residual_shift"] = shift
+        value.gate["residual_shift"] = 0.0
         value.gate.update({f"loop_{name}": scalars[name] for name in SCALARS})
+    if residual is not None:
+        params = with_residual(params, residual, corner_temp)
     if block_temps is None:
         return params
     return {float(temp): interpolate(params, float(temp)) for temp in temps}
+
+
+def at_temperature(params, temp):
+    """ModelParams at temp, from one run or the polynomial through several."""
+    return interpolate(params, temp) if len(params) > 1 else next(iter(params.values()))
+
+
+def with_residual(params, residual, corner_temp, at_corner=None):
+    """params with A1's clocked mean in place of the static chopper states' mean at corner_temp.
+
+    residual is a value in V, None, or a function that takes the
+    ModelParams at corner_temp (to start the clocked run from its crossing)
+    and returns one of those. at_corner replaces the values of params at
+    corner_temp where they lie outside params' own temperatures. Every R1
+    drop moves by the same amount, so shifting before or after the
+    interpolation between temperatures gives the same parameters.
+    """
+    at_corner = at_corner or at_temperature(params, corner_temp)
+    if callable(residual):
+        residual = residual(at_corner)
+    if residual is None:
+        return params
+    static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
+    shift = residual - sum(static) / len(static)
+    moved = {}
+    for temp, value in params.items():
+        values = {name: number + shift if name.startswith("drop_") else number for name, number in value.values.items()}
+        moved[temp] = ModelParams(value.temp, values, {**value.gate, "residual_shift": value.gate["residual_shift"] + shift})
+    return moved
+
+
+def bent_like(own, reference, temps):
+    """Parameters at temps from own's runs at two temperatures, with the curvature of reference.
+
+    reference holds parameters at three or more temperatures, of another
+    supply of the same sample. Their difference from own is taken as
+    linear in temperature between own's two temperatures.
+    """
+    if len(own) != 2:
+        raise ParamsError(f"{len(own)} temperatures given where two are needed")
+    low, high = sorted(own)
+    ends = {end: at_temperature(reference, end) for end in (low, high)}
+    bent = {}
+    for temp in temps:
+        base = at_temperature(reference, float(temp))
+        weight = (temp - low) / (high - low)
+
+        def follow(kind):
+            out = {}
+            for name, value in getattr(base, kind).items():
+                near, far = (getattr(own[end], kind)[name] - getattr(ends[end], kind)[name] for end in (low, high))
+                out[name] = value + near + weight * (far - near)
+            return out
+
+        bent[float(temp)] = ModelParams(float(temp), follow("values"), follow("gate"))
+    return bent
 
 
 def centre_at(centres, temp):

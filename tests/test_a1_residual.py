@@ -90,8 +90,6 @@ def test_nodesets_come_from_the_crossing_of_swap_0_chopper_0():
     start = ar.nodesets(GATE)
     assert start == {"vg": 2.2167606, "vbeh": 0.6614857, "vr1": 0.6614918, "xfe.ta": 0.6614918,
                      "xfe.ba": 0.6099496, "xfe.tb": 1.0222837, "xfe.bb": 0.6614857}
-    assert ar.nodesets(GATE, -0.8)["vg"] == pytest.approx(1.4167606, abs=1e-12)
-    assert ar.nodesets(GATE, -0.8)["vbeh"] == 0.6614857
     text = ar.deck("h", ["n"], 27, start=start, attempt=ar.Attempt(False, 2, 10))
     line = re.search(r"^\.nodeset (.*)$", text, re.M).group(1)
     assert line.split() == ["v(vg)=2.216761", "v(vbeh)=0.661486", "v(vr1)=0.661492", "v(xfe.ta)=0.661492",
@@ -155,7 +153,9 @@ def test_a_stopped_attempt_is_followed_by_the_next(tmp_path, monkeypatch):
     assert (run_dir / "a1_residual_1.log").read_text() == (CASES / "stopped.log").read_text()
     assert (run_dir / "a1_residual_2.log").read_text() == (CASES / "three_windows.log").read_text()
     first, second = ((run_dir / f"a1_residual_{n}.sp").read_text() for n in (1, 2))
-    assert ".ic v(vg)=2.2167606" in first and ".nodeset v(vg)=2.216761" in second
+    assert ".ic v(vg)=2.2167606" in first and ".ic v(vg)=2.2167606" in second
+    assert "gminfactor=2" in first and "gminfactor=10" in second
+    assert "tran 10n 20.5u" in first and "tran 17n 20.5u" in second
 
 
 def test_a_first_attempt_that_finishes_is_the_only_one(tmp_path, monkeypatch):
@@ -164,14 +164,14 @@ def test_a_first_attempt_that_finishes_is_the_only_one(tmp_path, monkeypatch):
     assert calls(run_dir) == ["a1_residual_1.sp"]
 
 
-def test_held_starts_need_the_own_crossing(tmp_path, monkeypatch):
-    run_dir = fake_ngspice(tmp_path, monkeypatch, "stopped.log", "three_windows.log")
-    result = ar.clocked_offset(run_dir, HEADER, [], 27, start=ar.nodesets(GATE, 0.8), hold=False)
+def test_without_a_start_only_the_plain_attempts_run(tmp_path, monkeypatch):
+    run_dir = fake_ngspice(tmp_path, monkeypatch, "stopped.log")
     plain = [attempt for attempt in ar.ATTEMPTS if not attempt.hold]
-    assert result == ar.Residual(23.628e-6, 2, len(plain))
-    for number, attempt in enumerate(plain[:2], start=1):
+    with pytest.raises(ar.ResidualError, match=f"every one of {len(plain)} attempts failed"):
+        ar.clocked_offset(run_dir, HEADER, [], 27)
+    for number, attempt in enumerate(plain, start=1):
         text = (run_dir / f"a1_residual_{number}.sp").read_text()
-        assert ".ic " not in text and ".nodeset v(vg)=3.016761" in text
+        assert ".ic " not in text and ".nodeset" not in text
         assert f"gminfactor={attempt.gmin_factor:g}" in text
 
 

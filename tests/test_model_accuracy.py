@@ -2,10 +2,14 @@
 # test_model_accuracy.py  Trim, worst error, supply shift and model words
 # ============================================================================
 
+from pathlib import Path
+
 import pytest
 
+from benches import a1_residual, model_accuracy
 from benches.model_accuracy import (AccuracyError, signed_worst, supplies_read, supply_shift,
                                     trimmed_errors)
+from benches.model_params import ModelParams
 from benches.model_run import ModelRunError, read_words
 from escat.linearizer import KELVIN
 
@@ -98,3 +102,61 @@ def test_words_are_read_in_order():
 def test_missing_or_garbled_words_fail(log):
     with pytest.raises(ModelRunError):
         read_words(log, 2)
+
+
+# ----------------------------------------------------------------------------
+# Residual run
+# ----------------------------------------------------------------------------
+
+GATE = {"s0_c0": 2.2167606, "node_vbeh": 0.6614857, "node_vr1": 0.6614918, "node_ta": 0.6614918,
+        "node_ba": 0.6099496, "node_tb": 1.0222837, "node_bb": 0.6614857}
+
+
+@pytest.fixture
+def clocked(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.delenv(model_accuracy.RESIDUAL_SWITCH, raising=False)
+    calls = []
+
+    def fake(run_dir, header, includes, temp, name, start):
+        calls.append({"header": Path(header).read_text(), "temp": temp, "name": name, "start": start})
+        return a1_residual.Residual(12e-6, 1, 4)
+
+    monkeypatch.setattr(a1_residual, "clocked_offset", fake)
+    return tmp_path, calls
+
+
+def test_the_residual_run_starts_from_its_own_crossing(clocked):
+    run_dir, calls = clocked
+    results = {}
+    value = model_accuracy.residual_run(run_dir, 2.5, -40.0, results)(ModelParams(-40.0, {}, GATE))
+    assert value == 12e-6
+    result, cpu = results[2.5]
+    assert result.offset == 12e-6 and cpu >= 0
+    (call,) = calls
+    assert ".param vdd=2.5" in call["header"] and ".temp" not in call["header"]
+    assert call["temp"] == -40.0 and call["name"] == "a1_residual_2.5v"
+    assert call["start"] == a1_residual.nodesets(GATE)
+
+
+def test_a_residual_switched_off_runs_nothing(clocked, monkeypatch):
+    run_dir, calls = clocked
+    monkeypatch.setenv(model_accuracy.RESIDUAL_SWITCH, "zero")
+    results = {}
+    assert model_accuracy.residual_run(run_dir, 3.3, 27.0, results)(ModelParams(27.0, {}, GATE)) is None
+    assert results == {3.3: None} and calls == []
+
+
+def test_a_residual_run_that_fails_names_its_supply(clocked, monkeypatch):
+    run_dir, _ = clocked
+
+    def stopped(*args, **kwargs):
+        raise a1_residual.ResidualError("every one of 4 attempts failed")
+
+    monkeypatch.setattr(a1_residual, "clocked_offset", stopped)
+    with pytest.raises(AccuracyError, match="at 3.6 V failed: every one of 4 attempts failed"):
+        model_accuracy.residual_run(run_dir, 3.6, 27.0, {})(ModelParams(27.0, {}, GATE))

@@ -160,9 +160,6 @@ def test_at_gate_is_exact_for_a_cubic_and_refuses_the_outer_step():
 
 
 def test_interpolation_is_exact_for_a_cubic_in_both_orders():
-    def cubic(t):
-        return 0.7 - 2e-3 * t + 1e-6 * t * t - 3e-9 * t ** 3
-
     params = {t: mp.ModelParams(t, {"vbeh": cubic(t), "c1": 5e-11}, {"s0_c0": cubic(t)}) for t in (-40.0, 10.0, 60.0, 125.0)}
     reversed_params = dict(reversed(list(params.items())))
     for temp in (-15.0, 25.0, 100.0):
@@ -176,6 +173,72 @@ def test_interpolation_outside_the_runs_fails():
     params = {t: mp.ModelParams(t, {"c1": 5e-11}) for t in (-40.0, 125.0)}
     with pytest.raises(mp.ParamsError):
         mp.interpolate(params, 130.0)
+
+
+def cubic(t):
+    return 0.7 - 2e-3 * t + 1e-6 * t * t - 3e-9 * t ** 3
+
+
+def offsets_gate(mean, spread=0.0):
+    gate = {f"offset_{name}": mean + (spread if name.endswith("c0") else -spread) for name in mp.STATE_NAMES}
+    return {**gate, "residual_shift": 0.0}
+
+
+def test_residual_replaces_the_static_mean_at_the_corner():
+    params = {t: mp.ModelParams(t, {"drop_s0_c0": 0.05 + 1e-4 * t, "vbeh_s0_c0": cubic(t)},
+                                offsets_gate(2e-6 + 1e-7 * t, 8e-4)) for t in (-40.0, 125.0)}
+    moved = mp.with_residual(params, 30e-6, 25.0)
+    for temp in params:
+        assert moved[temp].values["drop_s0_c0"] - params[temp].values["drop_s0_c0"] == pytest.approx(25.5e-6, abs=1e-12)
+        assert moved[temp].values["vbeh_s0_c0"] == params[temp].values["vbeh_s0_c0"]
+        assert moved[temp].gate["residual_shift"] == pytest.approx(25.5e-6, abs=1e-12)
+        assert params[temp].gate["residual_shift"] == 0.0
+
+
+def test_a_residual_function_gets_the_corner_and_none_leaves_the_drops():
+    params = {t: mp.ModelParams(t, {"drop_s0_c0": 0.05}, {**offsets_gate(-3e-6), "s0_c0": 2.2 - 4e-4 * t})
+              for t in (-40.0, 125.0)}
+    seen = []
+
+    def run(at_corner):
+        seen.append((at_corner.temp, at_corner.gate["s0_c0"]))
+        return 7e-6
+
+    moved = mp.with_residual(params, run, 27.0)
+    assert seen == [(27.0, pytest.approx(2.2 - 4e-4 * 27))]
+    assert moved[125.0].values["drop_s0_c0"] == pytest.approx(0.05 + 10e-6, abs=1e-12)
+    assert mp.with_residual(params, lambda at_corner: None, 27.0) is params
+
+
+def test_two_runs_bent_like_a_reference_are_exact_for_a_linear_difference():
+    temps = (-40.0, -15.0, 10.0, 25.0, 50.0, 75.0, 100.0, 125.0)
+    reference = {t: mp.ModelParams(t, {"vbeh": cubic(t), "k": 1.002 + 1e-6 * t}, {"s0_c0": 2.2 - 4e-4 * t})
+                 for t in (-40.0, 10.0, 60.0, 125.0)}
+
+    def own(t):
+        return mp.ModelParams(t, {"vbeh": cubic(t) + 3e-3 - 2e-5 * t, "k": 1.002 + 1e-6 * t + 4e-4},
+                              {"s0_c0": 1.4 - 4e-4 * t - 1e-6 * t})
+
+    for ends in ({-40.0: own(-40.0), 125.0: own(125.0)}, {125.0: own(125.0), -40.0: own(-40.0)}):
+        bent = mp.bent_like(ends, reference, temps)
+        assert sorted(bent) == list(temps)
+        for temp in temps:
+            assert bent[temp].values["vbeh"] == pytest.approx(own(temp).values["vbeh"], abs=1e-12)
+            assert bent[temp].values["k"] == pytest.approx(own(temp).values["k"], rel=1e-12)
+            assert bent[temp].gate["s0_c0"] == pytest.approx(own(temp).gate["s0_c0"], abs=1e-12)
+
+
+def test_a_curved_difference_shows_in_the_middle():
+    reference = {t: mp.ModelParams(t, {"vbeh": cubic(t)}, {}) for t in (-40.0, 10.0, 60.0, 125.0)}
+    ends = {t: mp.ModelParams(t, {"vbeh": cubic(t) + 1e-8 * (t + 40) * (t - 125)}, {}) for t in (-40.0, 125.0)}
+    bent = mp.bent_like(ends, reference, (42.5,))
+    assert bent[42.5].values["vbeh"] == pytest.approx(cubic(42.5), abs=1e-12)
+
+
+def test_bending_needs_exactly_two_runs():
+    reference = {t: mp.ModelParams(t, {"vbeh": cubic(t)}, {}) for t in (-40.0, 10.0, 60.0, 125.0)}
+    with pytest.raises(mp.ParamsError):
+        mp.bent_like({t: reference[t] for t in (-40.0, 10.0, 125.0)}, reference, (25.0,))
 
 
 def test_centres_are_linear_between_temperatures():
