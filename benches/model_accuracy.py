@@ -136,13 +136,17 @@ def main():
                 params = model_params.extract(run_dir, TEMPS, block_temps=BLOCK_TEMPS, vdd=vdd)
                 first = params
             elif vdd in supplies:
-                ends = model_params.extract(run_dir, END_TEMPS, vdd=vdd, centres=centres, loop=loop)
+                # A2 is probed at the V_BEH that a run at every block temperature would hold.
+                nearest = min(BLOCK_TEMPS, key=lambda temp: abs(temp - corner_temp))
+                ends = model_params.extract(run_dir, END_TEMPS, vdd=vdd, centres=centres, loop=loop,
+                                            probe_vbeh=model_params.at_temperature(first, nearest).values["vbeh_s0_c0"])
                 params = model_params.bent_like(ends, first, TEMPS)
             else:
                 # The trim supply runs at the corner's temperature as well,
                 # for the static chopper states and the clocked run's start.
                 both = model_params.extract(run_dir, sorted({TRIM_TEMP, corner_temp}), vdd=vdd, centres=centres,
-                                            loop=loop)
+                                            loop=loop,
+                                            probe_vbeh=model_params.at_temperature(first, TRIM_TEMP).values["vbeh_s0_c0"])
                 at_corner = model_params.at_temperature(both, corner_temp)
                 params = {float(TRIM_TEMP): both[float(TRIM_TEMP)]}
             loop = loop or next(iter(params.values()))

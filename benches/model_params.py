@@ -676,7 +676,7 @@ def interpolate(params, temp):
 
 
 def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, centres=None, residual=None,
-            loop=None):
+            loop=None, probe_vbeh=None):
     """Model parameters at each temperature from the block runs of one corner, sample and supply.
 
     The front end runs at each block temperature (each of temps unless
@@ -684,7 +684,8 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     lower polynomial through them), at the header's supply unless vdd is
     given. centres maps block temperatures to the gate voltage around which
     to search, from an earlier extract. A2, int2 and C1 run once, at the
-    corner's temperature, with V_BEH from the block run nearest to it;
+    corner's temperature, with V_BEH from the block run nearest to it or
+    probe_vbeh;
     loop, the ModelParams of an earlier extract of the same sample, lends
     its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input
     difference from a clocked run at the corner's temperature, replaces the
@@ -715,9 +716,11 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     points = frontend_run(run_dir, f"{name}_{supply:g}v", any_temp, includes, supply, runs, guess)
 
     nearest = min(points, key=lambda temp: abs(temp - corner_temp))
+    if probe_vbeh is None:
+        probe_vbeh = points[nearest][(0, 0)]["vbeh"]
     loop_includes = netlist_includes(netlist, LOOP_CELLS)
     log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes",
-                      probe_deck(any_temp, loop_includes, points[nearest][(0, 0)]["vbeh"], corner_temp, loop is None))
+                      probe_deck(any_temp, loop_includes, probe_vbeh, corner_temp, loop is None))
     probes = read_values(log, PROBES)
     if loop is None:
         scalars = read_values(log, SCALARS)
