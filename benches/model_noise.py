@@ -490,8 +490,8 @@ def main():
 
         rms = {key: pooled_rms(groups) for key, groups in readings.items()}
         quantization = {}
-        corner = params[temps[-1]].values
-        step_v = (model_params.DAC_B - model_params.DAC_A) * corner["ip"] * PERIOD / corner["c1"]
+        corner = params[temps[-1]]
+        step_v = (corner.values["dac_b"] - corner.values["dac_a"]) * corner.dac_unit * PERIOD / corner.values["c1"]
         for mode, (_, _, ratio_n) in MODES.items():
             centres = [float(np.mean(values)) for values in mus[mode]]
             values = ideal_loop.replica_words(centres, ratio_n, QUANTIZATION_WORDS[mode], START_SPAN / step_v, REPLICAS, SEED)
