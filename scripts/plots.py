@@ -31,8 +31,8 @@ class PlotError(ValueError):
 # Error against temperature
 # ----------------------------------------------------------------------------
 
-def read_error_table(path, column):
-    """A whitespace table whose header names temp_c and the error column.
+def read_table(path, column):
+    """Header and rows of a whitespace table that names temp_c and the error column.
 
     The header may be a comment line that ends in a note in parentheses,
     as model_accuracy writes it.
@@ -53,9 +53,36 @@ def read_error_table(path, column):
         raise PlotError(f"{path} has a line that is not numbers: {error}") from None
     if rows.ndim != 2 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
         raise PlotError(f"{path} has ragged columns or a value that is not finite")
+    return header, rows
+
+
+def sorted_curve(header, rows, column):
     temp = rows[:, header.index("temp_c")]
     order = np.argsort(temp)
     return temp[order], rows[order, header.index(column)]
+
+
+def read_error_table(path, column):
+    """Temperatures and errors of a table with one supply, in temperature order."""
+    header, rows = read_table(path, column)
+    if "vdd_v" in header and len(set(rows[:, header.index("vdd_v")])) > 1:
+        raise PlotError(f"{path} holds more than one supply")
+    return sorted_curve(header, rows, column)
+
+
+def read_error_curves(path, column):
+    """{supply in V or None: (temperatures, errors)}, one curve for each supply of the table."""
+    header, rows = read_table(path, column)
+    if "vdd_v" not in header:
+        return {None: sorted_curve(header, rows, column)}
+    supplies = rows[:, header.index("vdd_v")]
+    curves = {}
+    for vdd in sorted(set(supplies)):
+        chosen = rows[supplies == vdd]
+        if len(chosen) < 2:
+            raise PlotError(f"{path} holds fewer than two temperatures at {vdd:g} V")
+        curves[float(vdd)] = sorted_curve(header, chosen, column)
+    return curves
 
 
 def corner_of(path):
@@ -78,12 +105,12 @@ def plot_accuracy(tables, column, out):
     labelled = set()
     worst = 0.0
     for path in tables:
-        temp, error = read_error_table(path, column)
         corner = corner_of(path)
-        label = corner if corner not in labelled else None
-        labelled.add(corner)
-        axes.plot(temp, error, color=CORNER_COLORS.get(corner, "tab:gray"), linewidth=0.8, alpha=0.7, label=label)
-        worst = max(worst, float(np.max(np.abs(error))))
+        for temp, error in read_error_curves(path, column).values():
+            label = corner if corner not in labelled else None
+            labelled.add(corner)
+            axes.plot(temp, error, color=CORNER_COLORS.get(corner, "tab:gray"), linewidth=0.8, alpha=0.7, label=label)
+            worst = max(worst, float(np.max(np.abs(error))))
     for limit in (-INACCURACY_LIMIT_C, INACCURACY_LIMIT_C):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     span = max(2.5, 1.1 * worst)

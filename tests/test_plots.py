@@ -28,6 +28,36 @@ def test_table_is_sorted_by_temperature_in_either_order():
     assert list(error) == [0.3, 0.0, -0.4]
 
 
+def test_each_supply_is_its_own_curve():
+    curves = plots.read_error_curves(CASES / "tt_supplies" / "accuracy.txt", "error_c")
+    assert sorted(curves) == [2.5, 3.3, 3.6]
+    temp, error = curves[2.5]
+    assert list(temp) == [-40, 125]
+    assert list(error) == [-0.2, -0.5]
+    temp, error = curves[3.6]
+    assert list(temp) == [-40, 125]
+    assert list(error) == [0.05, 0.3]
+    assert len(curves[3.3][0]) == 2
+
+
+def test_table_without_supplies_is_one_curve():
+    curves = plots.read_error_curves(CASES / "tt" / "accuracy.txt", "error_c")
+    assert list(curves) == [None]
+    assert list(curves[None][1]) == [0.3, 0.0, -0.4]
+
+
+def test_one_curve_of_several_supplies_is_an_error():
+    with pytest.raises(plots.PlotError, match="more than one supply"):
+        plots.read_error_table(CASES / "tt_supplies" / "accuracy.txt", "error_c")
+
+
+def test_supply_with_one_temperature_is_an_error(tmp_path):
+    path = tmp_path / "accuracy.txt"
+    path.write_text("vdd_v temp_c error_c\n2.5 -40 0.1\n3.3 -40 0.0\n3.3 125 0.2\n")
+    with pytest.raises(plots.PlotError, match="2.5 V"):
+        plots.read_error_curves(path, "error_c")
+
+
 def test_corner_is_taken_from_the_folder():
     assert plots.corner_of(CASES / "slow_cold_sample_1" / "accuracy.txt") == "slow_cold"
     assert plots.corner_of(CASES / "tt" / "accuracy.txt") == "tt"
@@ -59,9 +89,9 @@ def test_no_tables_is_an_error(tmp_path):
 
 def test_accuracy_plot_is_small(tmp_path):
     tables = plots.find_tables([CASES], "accuracy.txt")
-    assert len(tables) == 3
+    assert len(tables) == 4
     out = tmp_path / "accuracy.png"
-    assert plots.plot_accuracy(tables, "error_c", out) == 3
+    assert plots.plot_accuracy(tables, "error_c", out) == 4
     assert 0 < out.stat().st_size < PNG_LIMIT
 
 
