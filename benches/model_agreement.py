@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,8 @@ CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_i
          "escat_comp", "escat_lshift_up", "escat_lshift_dn", "escat_ctrl")
 CYCLES = 128
 PERIOD = 10e-6
+SETTLED_S = 3e-6          # OUT1 read this long after the end edges, before the falling CLK edge
+KICK_S = 1e-6             # the BS change's kick on OUT1 dies out within this
 GRIDS = [(20e-9, 0.25e-6), (17e-9, 0.23e-6), (23e-9, 0.27e-6)]    # tstep, tmax a try
 TIMEOUT_S = 1500
 WAVE_COLUMNS = ("clk", "rst_n", "swap", "bs", "out1")
@@ -138,12 +141,36 @@ def read_wave(path):
     return {name: data[:, k] for k, name in enumerate(("time", *WAVE_COLUMNS))}
 
 
+@dataclass
+class Reading:
+    """What the transistor run gives for the count and its correction."""
+    count: int
+    out1_step: float      # OUT1 from SETTLED_S after the first counted edge to SETTLED_S after the last
+    first_bit: int
+    first_delay: float    # CLK edge to BS change, 0 where BS holds at that edge
+    last_bit: int
+    last_delay: float
+    delay: float          # median CLK to BS delay over the run
+
+
+def change_delay(time, bs, threshold, edge):
+    """Delay from a CLK edge to the BS change it makes, or 0 when BS holds through SETTLED_S."""
+    window = (time >= edge) & (time <= edge + SETTLED_S)
+    levels = bs[window] > threshold
+    if not levels.size or levels.all() or not levels.any():
+        return 0.0
+    changes = np.concatenate((crossings(time, bs, threshold), crossings(time, bs, threshold, False)))
+    changes = np.sort(changes[(changes > edge) & (changes < edge + SETTLED_S)])
+    return float(changes[-1] - edge)
+
+
 def transistor_count(wave, cycles=CYCLES):
     """Count of BS = 1 over the cycles from the first CLK edge after reset, and OUT1 at both ends.
 
-    BS is read in the middle of each cycle. OUT1 is read after the delay
-    from a CLK edge to BS, the median over the cycles where BS changed, so
-    both reads fall where the DAC switches.
+    BS is read in the middle of each cycle. Each BS change kicks OUT1 by
+    about 55 mV for some 400 ns, so OUT1 is read SETTLED_S after the first
+    and the last edge, and the bits and delays there are kept for the part
+    cycles between the DAC switching and those reads.
     """
     time = wave["time"]
     threshold = 0.5 * float(np.max(wave["clk"]))
@@ -155,6 +182,8 @@ def transistor_count(wave, cycles=CYCLES):
     if len(edges) < cycles + 1:
         raise AgreementError(f"{len(edges)} CLK edges after reset, {cycles + 1} are needed")
     edges = edges[:cycles + 1]
+    if edges[-1] + SETTLED_S > time[-1]:
+        raise AgreementError("the run ends before OUT1 settles after the last edge")
     middles = 0.5 * (edges[:-1] + edges[1:])
     bits = (np.interp(middles, time, wave["bs"]) > threshold).astype(int)
 
@@ -166,9 +195,15 @@ def transistor_count(wave, cycles=CYCLES):
             delays.append(change - before[-1])
     if not delays:
         raise AgreementError("BS never changed after a CLK edge")
-    delay = float(np.median(delays))
-    out1 = np.interp([edges[0] + delay, edges[-1] + delay], time, wave["out1"])
-    return int(bits.sum()), float(out1[1] - out1[0]), delay
+
+    ends = []
+    for edge in (edges[0], edges[-1]):
+        delay = change_delay(time, wave["bs"], threshold, edge)
+        if delay > SETTLED_S - KICK_S:
+            raise AgreementError(f"BS changed {1e9 * delay:.0f} ns after a CLK edge, too late for OUT1 to settle")
+        ends += [int(np.interp(edge + SETTLED_S, time, wave["bs"]) > threshold), delay]
+    out1 = np.interp([edges[0] + SETTLED_S, edges[-1] + SETTLED_S], time, wave["out1"])
+    return Reading(int(bits.sum()), float(out1[1] - out1[0]), *ends, float(np.median(delays)))
 
 
 def corrected(count, out1_step, params):
@@ -180,6 +215,22 @@ def corrected(count, out1_step, params):
     values = params.values
     step = (model_params.DAC_B - model_params.DAC_A) * values["ip"] * PERIOD
     return count - values["c1"] * out1_step / step
+
+
+def corrected_transistors(reading, params):
+    """The transistors' corrected count, from DAC switching at the first edge to DAC switching at the last.
+
+    OUT1 is read SETTLED_S after each end edge, so the charge that the part
+    cycle between the DAC switching and the read puts into X is added at the
+    start and taken off at the end. CLK is high there, and the swap state is
+    the one of each end.
+    """
+    values = params.values
+    step = (model_params.DAC_B - model_params.DAC_A) * values["ip"] * PERIOD
+    first = values[f"inet_{model_params.state_name(0, 1, reading.first_bit)}"]
+    last = values[f"inet_{model_params.state_name(1, 1, reading.last_bit)}"]
+    charge = (first * (SETTLED_S - reading.first_delay) - last * (SETTLED_S - reading.last_delay))
+    return corrected(reading.count, reading.out1_step, params) + charge / step
 
 
 # ----------------------------------------------------------------------------
@@ -208,17 +259,17 @@ def main():
         print(f"attempts = {attempts}")
         if wave is None:
             raise AgreementError("the transistor run stopped in ngspice on every time grid, see agreement_*.log")
-        count, out1_step, delay = transistor_count(wave)
+        reading = transistor_count(wave)
     except (OSError, subprocess.TimeoutExpired, model_params.ParamsError, ModelRunError, AgreementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     model_corrected = corrected(model["count"], model["out1_step"], params)
-    transistor_corrected = corrected(count, out1_step, params)
-    print(f"CLK to BS delay {1e9 * delay:.0f} ns; 128 mu from the block run {128 * mu_from_params(params):.3f}")
+    transistor_corrected = corrected_transistors(reading, params)
+    print(f"CLK to BS delay {1e9 * reading.delay:.0f} ns; 128 mu from the block run {128 * mu_from_params(params):.3f}")
     print(f"count_model = {model['count']}")
-    print(f"count_transistors = {count}")
-    print(f"count_diff = {model['count'] - count}")
+    print(f"count_transistors = {reading.count}")
+    print(f"count_diff = {model['count'] - reading.count}")
     print(f"corrected_model = {model_corrected:.3f}")
     print(f"corrected_transistors = {transistor_corrected:.3f}")
     print(f"corrected_diff = {model_corrected - transistor_corrected:.3f}")
