@@ -23,7 +23,7 @@ SETTLED_S = 3e-6          # OUT1 read this long after the end edges, before the 
 KICK_S = 1e-6             # the BS change's kick on OUT1 dies out within this
 GRIDS = [(20e-9, 0.25e-6), (17e-9, 0.23e-6), (23e-9, 0.27e-6)]    # tstep, tmax a try
 TIMEOUT_S = 1500
-WAVE_COLUMNS = ("clk", "rst_n", "swap", "bs", "out1")
+WAVE_COLUMNS = ("clk", "rst_n", "swap", "bs", "out1", "x")
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|tran simulation\(s\) aborted", re.I)
 
 
@@ -71,7 +71,7 @@ def transistor_deck(header, includes, tstep, tmax):
         "Rtick  tick 0  1k",
         "",
         ".option method=gear reltol=1e-3 trtol=50 minbreak=1n rshunt=1e12 klu",
-        ".save v(clk) v(rst_n) v(swap) v(bs) v(xafe.out1)",
+        ".save v(clk) v(rst_n) v(swap) v(bs) v(xafe.out1) v(xafe.x)",
         "",
         ".control",
         "let fine    = 120",
@@ -91,6 +91,7 @@ def transistor_deck(header, includes, tstep, tmax):
         "let swap  = v(swap)",
         "let bs    = v(bs)",
         "let out1  = v(xafe.out1)",
+        "let x     = v(xafe.x)",
         f"wrdata agreement_wave.txt {' '.join(WAVE_COLUMNS)}",
         ".endc",
         ".end",
@@ -145,20 +146,20 @@ def read_wave(path):
 class Reading:
     """What the transistor run gives for the count and its correction."""
     count: int
-    out1_step: float      # OUT1 from SETTLED_S after the first counted edge to SETTLED_S after the last
+    out1_step: float      # OUT1 - X, from SETTLED_S after the first counted edge to SETTLED_S after the last
     first_bit: int
-    first_delay: float    # CLK edge to BS change, 0 where BS holds at that edge
+    first_delay: float    # CLK edge to BS change, the median delay where BS holds at that edge
     last_bit: int
     last_delay: float
     delay: float          # median CLK to BS delay over the run
 
 
 def change_delay(time, bs, threshold, edge):
-    """Delay from a CLK edge to the BS change it makes, or 0 when BS holds through SETTLED_S."""
+    """Delay from a CLK edge to the BS change it makes, or None when BS holds through SETTLED_S."""
     window = (time >= edge) & (time <= edge + SETTLED_S)
     levels = bs[window] > threshold
     if not levels.size or levels.all() or not levels.any():
-        return 0.0
+        return None
     changes = np.concatenate((crossings(time, bs, threshold), crossings(time, bs, threshold, False)))
     changes = np.sort(changes[(changes > edge) & (changes < edge + SETTLED_S)])
     return float(changes[-1] - edge)
@@ -170,7 +171,11 @@ def transistor_count(wave, cycles=CYCLES):
     BS is read in the middle of each cycle. Each BS change kicks OUT1 by
     about 55 mV for some 400 ns, so OUT1 is read SETTLED_S after the first
     and the last edge, and the bits and delays there are kept for the part
-    cycles between the DAC switching and those reads.
+    cycles between the DAC switching and those reads. At an end edge where
+    BS holds, the median delay stands in, so that a run whose DAC always
+    moves the same time after the edge gives exactly 128 mu. C1 holds
+    OUT1 - X, and X sits some millivolts off V_BEH while C1 charges, by an
+    amount that follows the bit, so X is taken off OUT1 at both reads.
     """
     time = wave["time"]
     threshold = 0.5 * float(np.max(wave["clk"]))
@@ -196,14 +201,17 @@ def transistor_count(wave, cycles=CYCLES):
     if not delays:
         raise AgreementError("BS never changed after a CLK edge")
 
+    median = float(np.median(delays))
     ends = []
     for edge in (edges[0], edges[-1]):
         delay = change_delay(time, wave["bs"], threshold, edge)
+        if delay is None:
+            delay = median
         if delay > SETTLED_S - KICK_S:
             raise AgreementError(f"BS changed {1e9 * delay:.0f} ns after a CLK edge, too late for OUT1 to settle")
         ends += [int(np.interp(edge + SETTLED_S, time, wave["bs"]) > threshold), delay]
-    out1 = np.interp([edges[0] + SETTLED_S, edges[-1] + SETTLED_S], time, wave["out1"])
-    return Reading(int(bits.sum()), float(out1[1] - out1[0]), *ends, float(np.median(delays)))
+    across = np.interp([edges[0] + SETTLED_S, edges[-1] + SETTLED_S], time, wave["out1"] - wave["x"])
+    return Reading(int(bits.sum()), float(across[1] - across[0]), *ends, median)
 
 
 def corrected(count, out1_step, params):

@@ -25,7 +25,8 @@ def wave(bits, out1_start=1.65, out1_end=1.90, release=52e-6, first=55e-6):
         bs[(time > start) & (time <= start + ma.PERIOD)] = 1.2 * bit
     span = len(bits) * ma.PERIOD
     out1 = np.interp(time, [first + DELAY, first + DELAY + span], [out1_start, out1_end])
-    return {"time": time, "clk": clk, "rst_n": rst_n, "swap": np.zeros_like(time), "bs": bs, "out1": out1}
+    return {"time": time, "clk": clk, "rst_n": rst_n, "swap": np.zeros_like(time), "bs": bs, "out1": out1,
+            "x": np.full_like(time, 0.66)}
 
 
 def test_count_delay_and_out1_step():
@@ -59,10 +60,10 @@ def test_two_resets_or_too_few_edges_fail():
 
 def test_wave_file_must_have_its_columns(tmp_path):
     path = tmp_path / "agreement_wave.txt"
-    path.write_text("time clk rst_n swap bs\n" + "0 0 0 0 0\n" * 20)
+    path.write_text("time clk rst_n swap bs out1\n" + "0 0 0 0 0 0\n" * 20)
     with pytest.raises(ma.AgreementError):
         ma.read_wave(path)
-    path.write_text("time clk rst_n swap bs out1\n" + "0 0 0 0 0 x\n" * 20)
+    path.write_text("time clk rst_n swap bs out1 x\n" + "0 0 0 0 0 0 x\n" * 20)
     with pytest.raises(ma.AgreementError):
         ma.read_wave(path)
 
@@ -114,14 +115,20 @@ def loop_wave(bits, rise=0.55e-6, fall=0.64e-6, kick=0.055, first=55e-6, release
     for at, bit in switches:
         later = time > at
         out1[later] += (-kick if bit else kick) * np.exp(-(time[later] - at) / 100e-9)
+    # an end edge where BS holds counts from the median delay, as the bench does
+    median = np.median([at - first - round((at - first) / ma.PERIOD) * ma.PERIOD for at, _ in switches])
     ends = []
     for k in (0, len(bits) - 1):
         edge = first + k * ma.PERIOD
         moved = [at for at, _ in switches if edge <= at < edge + ma.PERIOD / 2]
-        ends.append(moved[0] if moved else edge)
+        ends.append(moved[0] if moved else edge + median)
     total = np.interp(ends[1], time, charge) - np.interp(ends[0], time, charge)
+    # X runs 3.5 mV off V_BEH while the DAC is on X and -3.2 mV while it is off
+    x = 0.66 + np.where(state == 0, 3.5e-3, -3.2e-3)
+    x[time <= release] = 0.66
+    out1 = out1 + x - 0.66
     data = {"time": time, "clk": clk, "rst_n": rst_n, "swap": np.zeros_like(time),
-            "bs": 1.2 * state.astype(float), "out1": out1}
+            "bs": 1.2 * state.astype(float), "out1": out1, "x": x}
     return data, total
 
 
@@ -151,7 +158,7 @@ def test_the_kick_spoils_a_read_at_the_bs_change():
     assert reading.last_delay == pytest.approx(0.64e-6, abs=25e-9)
     time = data["time"]
     edges = 55e-6 + ma.PERIOD * np.array([0, ma.CYCLES])
-    at_change = np.interp(edges + reading.delay, time, data["out1"])
+    at_change = np.interp(edges + reading.delay, time, data["out1"] - data["x"])
     early = ma.corrected(reading.count, at_change[1] - at_change[0], LOOP)
     assert abs(early - expected(bits, total)) > 0.05
 
