@@ -130,15 +130,15 @@ def settled_mean(means, limit=SETTLED_V):
 # Run
 # ----------------------------------------------------------------------------
 
-def run_deck(run_dir, name, text):
+def run_deck(run_dir, name, text, timeout=TIMEOUT_S):
     run_dir = Path(run_dir)
     (run_dir / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+                                text=True, timeout=timeout)
         log = result.stdout + result.stderr
     except subprocess.TimeoutExpired:
-        log = f"error: ngspice ran past {TIMEOUT_S} s\n"
+        log = f"error: ngspice ran past {timeout} s\n"
     (run_dir / f"{name}.log").write_text(log)
     if STOPPED.search(log):
         raise ResidualError(f"ngspice stopped on {name}.sp, see {name}.log")
