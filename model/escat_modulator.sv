@@ -22,7 +22,9 @@
 //
 // Optional: +noise=FILE, one current a line in A, added to X for each cycle
 // from the first decision on; +start_v1=V and +start_v2=V, offsets from VREF
-// of both integrator outputs at the release of reset.
+// of both integrator outputs at the release of reset; +dac_join=S and
+// +dac_leave=S, the time after a decision at which the DAC joins X (the bit
+// falls) or leaves it (the bit rises).
 
 `timescale 1ns/1ps
 
@@ -48,6 +50,7 @@ module escat_modulator (
 
     real noise [$];
     real start_v1, start_v2;
+    real dac_join, dac_leave;
 
     // ------------------------------------------------------------------------
     // Loop state
@@ -56,10 +59,15 @@ module escat_modulator (
     real v1;              // OUT1
     real z;               // int2's integral part, OUT2 = VREF - z - int2_zero*(OUT1 - VREF)
     real v2;              // OUT2
-    real v1_strobe;       // OUT1 at the latest decision
+    real v1_strobe;       // OUT1 at the latest decision, or where the DAC last moved after it
     real t_last;
     int  cycle;
     logic chop_held, swap_held, run_held, bit_held;
+    logic dac_held;       // the DAC state, which follows the bit after dac_join or dac_leave
+    logic dac_used;       // the DAC state since the last event
+    logic moved;          // toggles when the DAC moves, or would have moved for a held bit
+    bit   move_due;
+    event decided;
 
     function automatic int index(input logic s, input logic c, input logic b);
         return 4 * (s === 1'b1) + 2 * (c === 1'b1) + (b === 1'b1);
@@ -168,6 +176,10 @@ module escat_modulator (
         if ($value$plusargs("noise=%s", path)) read_noise(path);
         if (!$value$plusargs("start_v1=%f", start_v1)) start_v1 = 0.0;
         if (!$value$plusargs("start_v2=%f", start_v2)) start_v2 = 0.0;
+        if (!$value$plusargs("dac_join=%f", dac_join)) dac_join = 0.0;
+        if (!$value$plusargs("dac_leave=%f", dac_leave)) dac_leave = 0.0;
+        if (dac_join < 0.0 || dac_leave < 0.0 || dac_join > 4.0e-6 || dac_leave > 4.0e-6)
+            $fatal(1, "escat_modulator: dac_join and dac_leave must lie within 0 to 4 us");
     end
 
     // ------------------------------------------------------------------------
@@ -186,7 +198,7 @@ module escat_modulator (
     task automatic integrate(input real seconds);
         int k, steps;
         real h, i_x, e_old, e_new;
-        k = index(swap_held, chop_held, bit_held);
+        k = index(swap_held, chop_held, dac_used);
         steps = $rtoi(seconds * 1.0e9 / STEP_NS) + 1;
         h = seconds / steps;
         for (int n = 0; n < steps; n++) begin
@@ -227,11 +239,15 @@ module escat_modulator (
         swap_held = 1'b0;
         run_held = 1'b0;
         bit_held = 1'b1;
+        dac_held = 1'b1;
+        dac_used = 1'b1;
+        moved = 1'b0;
+        move_due = 1'b0;
         hold_reset();
         v1_strobe = v1;
     end
 
-    always @(clk or swap or rst_n) begin
+    always @(clk or swap or rst_n or moved) begin
         if (run_held && $realtime > t_last) integrate(($realtime - t_last) * 1.0e-9);
         t_last = $realtime;
 
@@ -239,19 +255,42 @@ module escat_modulator (
             // latch cleared and both DAC switches closed
             hold_reset();
             bit_held = 1'b1;
+            dac_held = 1'b1;
             run_held = 1'b0;
         end else if (!run_held) begin
             // released: the cleared latch steers the DAC to X until the first strobe
             run_held = 1'b1;
             bit_held = 1'b0;
+            dac_held = 1'b0;
         end else if (clk === 1'b1 && chop_held !== 1'b1) begin
             bit_held = (v2 > vref);
             v1_strobe = v1;
             cycle = cycle + 1;
+            -> decided;
+        end else if (move_due) begin
+            v1_strobe = v1;
+            move_due = 1'b0;
         end
 
         chop_held = (clk === 1'b1);
         swap_held = (swap === 1'b1);
+        dac_used = dac_held;
+    end
+
+    // The DAC follows a changed bit after the comparator and its output
+    // stage. A held bit marks OUT1 after the mean of both delays, so a run
+    // whose DAC always moves the same time after the strobe reads 128 mu.
+    always @(decided) begin : follow
+        logic target;
+        real wait_s;
+        target = bit_held;
+        wait_s = (target === dac_held) ? 0.5 * (dac_join + dac_leave) : (target ? dac_leave : dac_join);
+        if (wait_s > 0.0) #(wait_s * 1.0e9);
+        if (run_held && bit_held === target) begin
+            dac_held = target;
+            move_due = 1'b1;
+            moved = ~moved;
+        end
     end
 
     assign bs = bit_held;
