@@ -8,7 +8,7 @@ Each change of BS kicks OUT1 by about 55 mV (tt), and the kick dies out within s
 
     corrected = n1 − C1·[V_C1(e_N + P) − V_C1(e_0 + P)]/((b − a)·I_P·T) + [i_X(b_0)·(P − d_0) − i_X(b_N)·(P − d_N)]/((b − a)·I_P·T)
 
-with P = 3 µs, b_0 and b_N the bits that the first and the last edge decide, d_0 and d_N the delays of their BS changes (the run's median delay where BS holds), and i_X(b) the block run's current into X in that state with CLK high. OUT1 − X is read rather than OUT1 because X stands some millivolts off V_BEH while C1 charges (section 2.2), by an amount that follows the bit. The table gives the figures of the same waveforms read three ways.
+with P = 3 µs, b_0 and b_N the bits that the first and the last edge decide, d_0 and d_N the delays of their BS changes (the run's median delay where BS holds), and i_X(b) the block run's current into X in that state with CLK high. OUT1 − X is read rather than OUT1 because X stands some millivolts off V_BEH while C1 charges (section 2.2), by an amount that follows the bit. The table gives the figures of the same waveforms read three ways. model_agreement with the new reading, run again at all three corners, printed the last row and met the goal.
 
 | Reading | tt | slow_cold | fast_hot |
 |---|---|---|---|
