@@ -2,11 +2,10 @@
 # clocked_dac.py  Current into X with A1 chopping, against static chopper states
 # ============================================================================
 
-import os
 import re
 import sys
-from pathlib import Path
 
+from benches.command_env import command_environment
 from benches import a1_residual, model_params
 
 CELLS = a1_residual.CELLS
@@ -100,12 +99,9 @@ def clocked_inet(run_dir, header, includes, temp, bit):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        run_dir, header, netlist, temp = command_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     try:

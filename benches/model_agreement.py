@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.command_env import command_environment
 from benches import model_params
 from benches.convert_post import crossings
 from benches.model_run import ModelRunError, compile_model, run_model
@@ -247,12 +248,9 @@ def corrected_transistors(reading, params):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        run_dir, header, netlist, temp = command_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     try:

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -13,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.command_env import command_environment
 from benches import ideal_loop, model_params
 from benches.model_run import ModelRunError, compile_model, read_words, run_model
 from escat.linearizer import load_coefficients, mu_to_celsius
@@ -439,12 +439,9 @@ def spectra_runs(run_dir, header, netlist):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        run_dir, header, netlist, corner_temp = command_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     temps = points(corner_temp)

@@ -2,12 +2,12 @@
 # switch_charge.py  Charge into X at each change of BS, with A1 in its loop
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches.command_env import command_environment
 from benches import a1_residual, clocked_dac, model_params
 from benches.convert_post import crossings
 
@@ -162,12 +162,9 @@ def change_charges(wave, inet_zero, inet_one):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        run_dir, header, netlist, temp = command_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     try:
