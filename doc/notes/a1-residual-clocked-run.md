@@ -1,26 +1,50 @@
 # Clocked residual run of the bias amplifier
 
-benches/a1_residual.py runs A1 chopping in the front end from its DC operating point with CLK low, clocked through escat_lshift_up and escat_ctrl, with int1 held in reset and both DAC switches closed as in the bias_amp_offset bench. It returns the mean of VR1 − VBEH over the last of three whole-cycle windows, each half a cycle after the one before, and fails when the last two differ by more than 1 µV (2 µV a cycle). It is a design bench read by no row; `signoff sim signoff/escat.toml a1_residual --corner tt` runs it, and `--samples N` gives each sample the seed of the offset bench.
+benches/a1_residual.py runs A1 chopping in the front end from its DC operating point with CLK low, clocked through escat_lshift_up and escat_ctrl, with int1 held in reset and both DAC switches closed as in the bias_amp_offset bench. It returns the mean of VR1 − VBEH over the last of three whole-cycle windows, each half a cycle after the one before, and fails when the last two differ by more than 1 µV (2 µV a cycle). model_accuracy calls it once a supply at the corner's temperature. It is also a design bench read by no row, which `signoff sim signoff/escat.toml a1_residual --corner tt` runs.
 
-## 1 Agreement with the offset bench
+## 1 Instance order and start
 
-The figures below were read from `signoff sim` runs of both benches on the extracted front end. Each residual from the short run agrees with the offset bench within 0.8 µV.
+Every instance draws its mismatch from the seed in turn, so the bias, the front end and A1 are placed first, in the order of the block runs of benches/model_params.py, and the clock path, int1 and the bias load follow. In a mismatch sample the clocked run then holds the same draw of A1 and the front end as the static chopper states whose mean it replaces. The run no longer shares a draw with the bias_amp_offset bench, whose instances start with the shifters.
 
-| Corner, sample | bias_amp_offset (µV) | a1_residual (µV) | Difference (µV) | CPU (s) |
-|---|---|---|---|---|
-| tt | 23.639 | 23.628 | −0.011 | 10.1 |
-| slow_cold | −1.866 | −2.343 | −0.477 | 9.0 |
-| fast_hot | 43.689 | 44.479 | +0.790 | 8.1 |
-| slow_cold, seed 1 | −5.808 | −6.199 | −0.391 | 9.1 |
-| slow_cold, seed 2 | 2.324 | 2.057 | −0.267 | 10.4 |
-| slow_cold, seed 3 | −3.604 | −3.987 | −0.383 | 9.8 |
+Within model_accuracy the run starts from the block runs' crossing in swap state 0, chopper state 0 at the corner's temperature. Without mismatch the residual is the same as from the earlier start within 0.01 µV at every corner and supply (runs n2 and n3 below, against the base runs of the commit before).
 
-The CPU times were taken with two runs side by side and other simulations on the machine. The tt deck alone took 8.5 CPU-s, against 37 to 53 CPU-s for a run of the offset bench.
+| Corner | Supply | Earlier start (µV) | Held start (µV) |
+|---|---|---|---|
+| tt | 2.5 V | −6.40 | −6.41 |
+| tt | 3.3 V | 23.63 | 23.63 |
+| tt | 3.6 V | 39.63 | 39.63 |
+| slow_cold | 2.5 V | −2.34 | −2.34 |
+| slow_cold | 3.3 V | 40.52 | 40.52 |
+| fast_hot | 3.3 V | 33.62 | 33.62 |
+| fast_hot | 3.6 V | 44.48 | 44.48 |
 
-## 2 Cost
+## 2 Operating point and attempts
 
-The 5 CPU-s aimed at was not reached. Parsing the cells takes about 1.1 s, and the operating point about 920 Newton iterations (1.3 to 1.6 s), because the front end fails the direct try and needs gmin stepping even with its nodes set from a converged solution. Each CLK edge then costs about 700 iterations at reltol 1e-4, and every iteration loads some 400 devices, the layout dummies of the front end among them. The instances cannot be thinned, because each draws its mismatch from the seed in turn. Looser settings were tried at tt against the offset bench's 23.64 µV: reltol 1e-3 read 26.9 µV, trtol 50 read 25.9 µV, chgtol 1e-13 read 25.6 µV, a 1 µs step limit between the edges read 19.1 µV, and the trapezoidal method read 24.2 µV at tt but 1.5 µV off at slow_cold and fast_hot.
+The closed loop's operating point always needs gmin stepping, and whether it arrives is luck of rounding. In op-only decks of 12 tt samples at 3.3 V, gmin stepping failed in 3 samples with a factor of 2 and in 2 with the factor of 10, never in the same sample, and a factor of 3 failed even without mismatch. A `.nodeset` of VG and six front-end nodes from the crossing did not help: dynamic gmin stepping clears the node voltages before its first step, and the direct Newton try failed even from a converged solution of every node. The trim supply's runs at slow_cold and fast_hot, which then started from another supply's crossing, failed in 3 of 8 samples.
 
-## 3 Settling
+VG is therefore held at the crossing through the operating point with `.ic` and let go when the transient starts. The operating point is then an open-loop problem, which passed in all 5 failed cases above and in every run since, in 210 to 710 Newton iterations against 840 to 1180 with the loop closed. The crossing comes from runs with X held at V_BEH and one DAC switch closed a state, while the clocked run rests X on the dumper, and it missed the clocked run's VG by 6 µV in tt sample 1 at 3.3 V. With VG 6 µV off the first window read 3.2 µV high and the third within 0.01 µV of the closed-loop start; with VG 0.5 mV off the run failed the settling check.
 
-With two windows (three half cycles), the second slow_cold sample failed the settling check: its windows read 4.22 and 1.98 µV, because the first holds the step from the static offset of one chopper state to the chopped loop. A third window was added. Without mismatch at tt the first window is 0.47 µV off and the second 0.02 µV.
+Source stepping and ngspice's transient operating point are switched off (`optran 0 1 0 0 10u 0`), so a failed operating point stops after about 3,000 iterations (5 CPU-s) rather than 35,000 (60 CPU-s). A transient operating point that finishes is not a DC solution, so its note counts as a stop. An attempt that stops, or whose loop has not settled, is followed by the next, and each attempt keeps its own deck and log (`a1_residual_3.3v_1.sp`, `_2`, and so on). The attempts are the following.
+
+| Attempt | Start | gmin factor | First step |
+|---|---|---|---|
+| 1 | VG held | 2 | 10 ns |
+| 2 | VG held | 10 | 17 ns |
+| 3 | VG held | 4 | 7 ns |
+| 4 | `.nodeset` of the front end | 10 | 13 ns |
+
+The first step changes the whole time grid, so a stop in the transient is not repeated. The bench prints the attempt that finished and the number tried, and fails with every attempt's reason when all of them fail. Without block runs (the design bench alone) only attempt 4 runs.
+
+## 3 Mismatch samples
+
+The runs below used the commit that merged main into this branch's work (`signoff sim signoff/escat.toml model_accuracy --corner C --samples N -j 2`). Every residual finished on its first attempt, tt sample 2 (which stopped before) among them.
+
+RUNS_TABLE
+
+## 4 Cost
+
+A call costs about 1 CPU-s to read the cells, 0.5 to 1.5 CPU-s for the operating point and 6 to 7 CPU-s for 2,700 to 3,250 transient iterations over 780 to 940 time points, 7 to 11 CPU-s in all with other simulations on the machine. About 85 % of the time points lie within 0.5 µs after one of the four CLK edges. The 5 CPU-s aimed at was not reached. Looser settings were tried at tt against the offset bench's 23.64 µV: reltol 1e-3 read 26.9 µV, trtol 50 read 25.9 µV, chgtol 1e-13 read 25.6 µV, a 1 µs step limit between the edges read 19.1 µV, and the trapezoidal method read 24.2 µV at tt but −2.49 µV against −6.40 µV at tt, 2.5 V. trtol 25 saved 15 % of the iterations but moved fast_hot at 3.6 V by 1.6 µV and left its last two windows 0.58 µV apart. Three half cycles instead of four would save a quarter of the edges, but the first window holds the step from a static chopper state, and a check against a window a quarter cycle earlier read 2.1 µV apart at tt, 2.5 V, because the early transient depends on the time grid.
+
+## 5 Settling
+
+With two windows (three half cycles), the second slow_cold sample failed the settling check: its windows read 4.22 and 1.98 µV, because the first holds the step from the static offset of one chopper state to the chopped loop. A third window was added. Without mismatch at tt the first window is 0.47 µV off and the second 0.02 µV from the closed-loop start, and 3.2 µV and 0.01 µV from the held start.

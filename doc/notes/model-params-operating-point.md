@@ -16,7 +16,9 @@ The low-branch current is read by a 0 V source inserted in a copy of the netlist
 | r2 | V_BEH over the current into X on BS = 1 less a·k·I_low, averaged over the four states |
 | A2, C1, int2 | one DC sweep of A2 and int2 lifted past both limits at each supply, and C1 and int2 at 1 kHz once a sample |
 
-A1's residual after chopping comes from a clocked run at the corner's temperature at each supply (benches/a1_residual.py). The clocked mean less the mean of the two static chopper states' offsets is added to the R1 drop in both chopper states. The clocked run places its instances in the order of the macro, while the block runs start with the bias, so in a mismatch sample the two runs hold different draws of A1. The static mean moved by 1.6 µV between three tt samples at one temperature, which bounds that error. The deck for the trim reading at slow_cold and fast_hot runs at 25 °C only, so its static mean is taken there rather than at the corner's temperature, which moves it by 2 to 3 µV.
+A1's residual after chopping comes from a clocked run at the corner's temperature at each supply (benches/a1_residual.py, described in its own note). The clocked mean less the mean of the four static chopper states' offsets at the corner's temperature is added to the R1 drop in every state. The clocked run places the bias, the front end and A1 first, in the order of the block runs, so in a mismatch sample both runs hold the same draw of those blocks. It starts from the block runs' crossing in swap state 0, chopper state 0 at the corner's temperature.
+
+At tt the supplies other than the corner's run at -40 and 125 °C only. Between them each parameter follows the corner supply's cubic, moved by a difference that is linear in temperature. A2, C1 and int2 are probed at the V_BEH of the corner supply's block run nearest the corner's temperature, as a run at every block temperature would do. The trim supply at slow_cold and fast_hot runs at 25 °C and at the corner's temperature, so that its static chopper states and the clocked run's start are taken at the corner's temperature.
 
 ## 2 Earlier attempts
 
