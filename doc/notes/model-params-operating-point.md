@@ -67,7 +67,7 @@ A part is trimmed once, at 25 °C and 3.3 V. The bench reads eight temperatures 
 | slow_cold | -0.787 | -0.152 | -0.605 | -0.006 |
 | fast_hot | +0.367 | +0.030 | +0.400 | +0.001 |
 
-Three mismatch samples a corner (`--samples 3`) read as follows, with the residual.
+Three mismatch samples a corner (`--samples 3`) read as follows, with the residual, on the code before the changes of section 6.
 
 | Corner | inaccuracy_c | supply_shift_c | CPU a sample |
 |---|---|---|---|
@@ -75,13 +75,13 @@ Three mismatch samples a corner (`--samples 3`) read as follows, with the residu
 | slow_cold | -1.922 to -0.598 | -0.184 to -0.106 | 27 to 36 s |
 | fast_hot | -0.768 to +0.555 | +0.030 to +0.049 | 20 to 22 s |
 
-In tt sample 2 the clocked residual run at 3.3 V stopped at its operating point ("timestep too small" at an npn), so the sample failed. Without the residual the same three samples read -1.183 to +0.268 °C at tt, -1.814 to -0.421 °C at slow_cold and -0.782 to +0.583 °C at fast_hot.
+In tt sample 2 the clocked residual run at 3.3 V stopped at its operating point ("timestep too small" at an npn), so the sample failed. Without the residual the same three samples read -1.183 to +0.268 °C at tt, -1.814 to -0.421 °C at slow_cold and -0.782 to +0.583 °C at fast_hot. With the residual run of the note Clocked residual run of the bias amplifier, 6 samples at tt and 4 at slow_cold and fast_hot all finished; their figures are listed in section 3 of that note.
 
 The clocked means were -6.4, 23.6 and 39.6 µV at tt (2.5, 3.3 and 3.6 V, 27 °C), -2.3 and 40.5 µV at slow_cold (2.5 and 3.3 V, -40 °C) and 33.6 and 44.5 µV at fast_hot (3.3 and 3.6 V, 125 °C). The static chopper states' mean was about 6 µV, so the residual itself moves the 2.5 V readings by about -0.1 °C against the trim at 3.3 V.
 
 ## 6 Cost
 
-The model now integrates each interval between clock edges in closed form, because the current into X is constant there apart from A2's leak through R2. One precise conversion takes 0.07 CPU-s in Icarus (0.28 s with the earlier five Euler steps a half cycle), and the words are the same to the last bit. The CPU time of a sample alone, from the runs of section 5:
+The model now integrates each interval between clock edges in closed form, because the current into X is constant there apart from A2's leak through R2. One precise conversion takes 0.07 CPU-s in Icarus (0.28 s with the earlier five Euler steps a half cycle), and the words are the same to the last bit. The CPU time of a sample alone, from the runs of section 5, on the code before the changes below:
 
 | Corner | Block runs and model | A1 residual runs | Sample |
 |---|---|---|---|
@@ -89,4 +89,24 @@ The model now integrates each interval between clock edges in closed form, becau
 | slow_cold, 2.5 V and the trim at 3.3 V | 10.1 s | 2 × 10 to 12 s | 35.0 s |
 | fast_hot, 3.6 V and the trim at 3.3 V | 6.4 s | 2 × 9 to 11 s | 25.2 s |
 
-Three mismatch samples without the residual took 14.1 to 15.9 s at tt, 8.4 to 9.2 s at slow_cold and 7.4 to 8.1 s at fast_hot. A front-end deck costs about 0.65 s to read and 1.9 ms a Newton iteration, and a temperature takes 300 to 800 iterations, so the block runs miss the 10 s of the CI budget at tt and reach it only just at slow_cold. The residual runs alone exceed it at every corner.
+Three mismatch samples without the residual took 14.1 to 15.9 s at tt, 8.4 to 9.2 s at slow_cold and 7.4 to 8.1 s at fast_hot. A front-end deck costs about 0.65 s to read and 1.9 ms a Newton iteration.
+
+### 6.1 Changes
+
+Three changes were made. The clocked residual run now holds VG at the crossing through its operating point, which takes 210 to 710 Newton iterations instead of 840 to 1,180 (note Clocked residual run of the bias amplifier). At tt the supplies other than the corner's run at -40 and 125 °C only and take the corner supply's curvature (section 1). Over the tt runs without mismatch of section 5 this moved no R1 drop or V_BEH by more than 0.42 µV and no ratio by more than 3 ppm, and tt sample 1 read -1.2434 °C both ways. The trim supply at slow_cold and fast_hot runs at the corner's temperature as well, which costs one temperature but takes its static chopper states where the clocked run is. That moved the trim reading by +0.002 °C at slow_cold and by -0.008 °C at fast_hot without mismatch, and by -0.008 to +0.010 °C in the fast_hot samples. In fast_hot sample 4 the errors at -40 and 125 °C were +0.447 and -0.428 °C before, so the move of +0.010 °C made 125 °C the worst point and inaccuracy_c read -0.441 instead of +0.447 °C.
+
+The table compares both codes without mismatch. Each pair was run at the same time, one run each (`signoff sim signoff/escat.toml model_accuracy --corner C --samples 0 -j 1`, commit 0f4c14b against commit 2835ebf), with other simulations on the machine.
+
+| Corner | inaccuracy_c, before | inaccuracy_c, after | supply_shift_c, before | supply_shift_c, after | cpu_s, before | cpu_s, after |
+|---|---|---|---|---|---|---|
+| tt | -0.1081 | -0.1085 | -0.1065 | -0.1069 | 44.5 | 35.6 |
+| slow_cold | -0.7868 | -0.7899 | -0.1515 | -0.1538 | 33.1 | 33.1 |
+| fast_hot | +0.3668 | +0.3772 | +0.0300 | +0.0377 | 25.5 | 23.4 |
+
+The residual runs took 7.3 to 11.8 CPU-s each in these runs, and the mismatch samples of that note took 38 to 47 s at tt, 28 to 34 s at slow_cold and 23 to 30 s at fast_hot. The 20 s aimed at a sample is met at no corner, and the residual runs alone exceed it at tt.
+
+### 6.2 Where the block runs spend their time
+
+The decks of the new code without mismatch were run again alone with `rusage`. At tt the 3.3 V deck (four temperatures) took 1,941 iterations, the 2.5 V deck (two) 1,914 and the 3.6 V deck (two) 1,118. At slow_cold the 2.5 V deck took 3,831 iterations (7.0 CPU-s) and the trim deck at 25 and -40 °C 1,124. Each deck of A2, C1 and int2 took 0.8 to 1.4 CPU-s.
+
+The first point of a temperature costs about 370 iterations, in a sweep of one point as well as in one of 28 (469). ngspice starts each sweep with its junction initialisation, from which the Newton try fails after 100 iterations (its floor for itl2) even at a converged solution of the same temperature, and gmin stepping then takes about 270. At -40 °C a point right after a segment's step of the chopper, BS or swap state sometimes misses as well and starts gmin stepping again: -40 °C took 1,744 iterations with three gmin steppings in the slow_cold 2.5 V deck, and about 1,300 in the tt 2.5 V deck. gmin factors of 3 and 4 took more iterations than 2, and spice3 gmin stepping (gminsteps of 6 and 12) failed. Sweep points between the segments with the switch controls ramped, and the crossings measured within each segment's range of the sweep, would avoid most of those restarts; that has not been tried.
