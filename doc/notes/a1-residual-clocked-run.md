@@ -20,9 +20,9 @@ Within model_accuracy the run starts from the block runs' crossing in swap state
 
 ## 2 Operating point and attempts
 
-The closed loop's operating point always needs gmin stepping, and whether it arrives is luck of rounding. In op-only decks of 12 tt samples at 3.3 V, gmin stepping failed in 3 samples with a factor of 2 and in 2 with the factor of 10, never in the same sample, and a factor of 3 failed even without mismatch. A `.nodeset` of VG and six front-end nodes from the crossing did not help: dynamic gmin stepping clears the node voltages before its first step, and the direct Newton try failed even from a converged solution of every node. The trim supply's runs at slow_cold and fast_hot, which then started from another supply's crossing, failed in 3 of 8 samples.
+The closed loop's operating point always needs gmin stepping, and whether it arrives is luck of rounding. In op-only decks of 12 tt samples at 3.3 V, gmin stepping failed in 3 samples with a factor of 2 and in 2 with the factor of 10, never in the same sample, and a factor of 3 failed even without mismatch. A `.nodeset` of VG and six front-end nodes from the crossing did not help: dynamic gmin stepping clears the node voltages before its first step, and the direct Newton try failed even from a converged solution of every node. In a trial where the trim supply's runs at slow_cold and fast_hot started from the corner supply's crossing with the loop closed, the first attempt failed in 3 of 8 samples and both attempts in one.
 
-VG is therefore held at the crossing through the operating point with `.ic` and let go when the transient starts. The operating point is then an open-loop problem, which passed in all 5 failed cases above and in every run since, in 210 to 710 Newton iterations against 840 to 1180 with the loop closed. The crossing comes from runs with X held at V_BEH and one DAC switch closed a state, while the clocked run rests X on the dumper, and it missed the clocked run's VG by 6 µV in tt sample 1 at 3.3 V. With VG 6 µV off the first window read 3.2 µV high and the third within 0.01 µV of the closed-loop start; with VG 0.5 mV off the run failed the settling check.
+VG is therefore held at the crossing through the operating point with `.ic` and let go when the transient starts. The operating point is then an open-loop problem. It passed in the 5 failed cases above and in every residual run of sections 1 and 3, in 210 to 710 Newton iterations against 840 to 1,180 with the loop closed. The crossing comes from runs with X held at V_BEH and one DAC switch closed a state, while the clocked run rests X on the dumper, and it missed the clocked run's VG by 6 µV in tt sample 1 at 3.3 V. With VG 6 µV off the first window read 3.2 µV high and the third within 0.01 µV of the closed-loop start; with VG 0.5 mV off the run failed the settling check.
 
 Source stepping and ngspice's transient operating point are switched off (`optran 0 1 0 0 10u 0`), so a failed operating point stops after 2,300 to 3,500 iterations (4 to 10 CPU-s) rather than 35,000 to 38,000 (about 60 CPU-s). A transient operating point that finishes is not a DC solution, so its note counts as a stop. An attempt that stops, or whose loop has not settled, is followed by the next, and each attempt keeps its own deck and log (`a1_residual_3.3v_1.sp`, `_2`, and so on). The attempts are the following.
 
@@ -33,11 +33,11 @@ Source stepping and ngspice's transient operating point are switched off (`optra
 | 3 | VG held | 4 | 7 ns |
 | 4 | `.nodeset` of the front end | 10 | 13 ns |
 
-The first step changes the whole time grid, so a stop in the transient is not repeated. The bench prints the attempt that finished and the number tried, and fails with every attempt's reason when all of them fail. Without block runs (the design bench alone) only attempt 4 runs.
+The first step changes the whole time grid, so a run that stops in the transient is tried again on another grid. The bench prints the attempt that finished and the number tried, and fails with every attempt's reason when all of them fail. Without block runs (the design bench alone) only attempt 4 runs.
 
 ## 3 Mismatch samples
 
-The runs below (`signoff sim signoff/escat.toml model_accuracy --corner C --samples N -j 2`, with 6 samples at tt and 4 at slow_cold and fast_hot) ran the code of commit 2835ebf. All 34 residual runs finished on their first attempt, tt sample 2 among them, whose run at 3.3 V stopped before. The residuals are listed in the order of the supplies (2.5, 3.3 and 3.6 V at tt, 2.5 and 3.3 V at slow_cold, 3.3 and 3.6 V at fast_hot). Other simulations shared the machine, so the CPU times scatter by about a quarter between runs of the same deck.
+The runs below (`signoff sim signoff/escat.toml model_accuracy --corner C --samples N -j 2`, with 6 samples at tt and 4 at slow_cold and fast_hot) ran the code of commit 2835ebf. All 34 residual runs finished on their first attempt. The tt sample 2 whose run at 3.3 V stopped before held another draw of A1 and the front end, because its deck placed the shifters first, so that case is not repeated here; the op-only decks of section 2 stand for it. The residuals are listed in the order of the supplies (2.5, 3.3 and 3.6 V at tt, 2.5 and 3.3 V at slow_cold, 3.3 and 3.6 V at fast_hot). Other simulations shared the machine, so the CPU times scatter by about a quarter between runs of the same deck.
 
 | Corner | Sample | Residual (µV) | inaccuracy_c | supply_shift_c | CPU, sample (s) | CPU, residual runs (s) |
 |---|---|---|---|---|---|---|

@@ -93,7 +93,7 @@ Three mismatch samples without the residual took 14.1 to 15.9 s at tt, 8.4 to 9.
 
 ### 6.1 Changes
 
-Three changes were made. The clocked residual run now holds VG at the crossing through its operating point, which takes 210 to 710 Newton iterations instead of 840 to 1,180 (note Clocked residual run of the bias amplifier). At tt the supplies other than the corner's run at -40 and 125 °C only and take the corner supply's curvature (section 1). Over the tt runs without mismatch of section 5 this moved no R1 drop or V_BEH by more than 0.42 µV and no ratio by more than 3 ppm, and tt sample 1 read -1.2434 °C both ways. The trim supply at slow_cold and fast_hot runs at the corner's temperature as well, which costs one temperature but takes its static chopper states where the clocked run is. That moved the trim reading by +0.002 °C at slow_cold and by -0.008 °C at fast_hot without mismatch, and by -0.008 to +0.010 °C in the fast_hot samples. In fast_hot sample 4 the errors at -40 and 125 °C were +0.447 and -0.428 °C before, so the move of +0.010 °C made 125 °C the worst point and inaccuracy_c read -0.441 instead of +0.447 °C.
+Three changes were made. The clocked residual run now holds VG at the crossing through its operating point, which takes 210 to 710 Newton iterations instead of 840 to 1,180 (note Clocked residual run of the bias amplifier). At tt the supplies other than the corner's run at -40 and 125 °C only and take the corner supply's curvature (section 1). Over the tt runs without mismatch of section 5 this moved no R1 drop or V_BEH by more than 0.42 µV and no ratio by more than 3 ppm, and tt sample 1 read -1.2434 °C both ways. The trim supply at slow_cold and fast_hot runs at the corner's temperature as well, which costs one temperature but takes its static chopper states where the clocked run is. That moved the trim reading by +0.002 °C at slow_cold and by -0.008 °C at fast_hot without mismatch, and by -0.008 to +0.010 °C in three fast_hot samples. In fast_hot sample 4 the errors at -40 and 125 °C were +0.447 and -0.428 °C before, so the move of +0.010 °C made 125 °C the worst point and inaccuracy_c read -0.441 instead of +0.447 °C.
 
 The table compares both codes without mismatch. Each pair was run at the same time, one run each (`signoff sim signoff/escat.toml model_accuracy --corner C --samples 0 -j 1`, commit 0f4c14b against commit 2835ebf), with other simulations on the machine.
 
