@@ -54,10 +54,9 @@ class Residual:
 
 # Whether gmin stepping reaches the closed loop's operating point is luck of
 # rounding: over 12 tt samples at 3.3 V it failed 3 times with a factor of
-# 2 and twice with 10, and the trim runs at slow_cold and fast_hot failed
-# in 3 of 8 samples with either. With VG held every run tried passed. A
-# stop in the transient repeats on the same grid, so each attempt also
-# starts the transient with another first step.
+# 2 and twice with 10, never in the same sample. With VG held every run
+# tried passed. A stop in the transient repeats on the same grid, so each
+# attempt also starts the transient with another first step.
 ATTEMPTS = (Attempt(True, 2, 10), Attempt(True, 10, 17), Attempt(True, 4, 7), Attempt(False, 10, 13))
 
 
@@ -147,8 +146,8 @@ def deck(header, includes, temp, halves=HALVES, start=None, attempt=ATTEMPTS[0])
         f"tran {attempt.step_ns:g}n {stop:g}u 0 {TMAX_US:g}u",
         "let diff = v(vr1) - v(vbeh)",
     ]
-    for k, (start, end) in enumerate(windows(halves), start=1):
-        lines.append(f"meas tran cycle{k} avg diff from={start:g}u to={end:g}u")
+    for k, (begin, end) in enumerate(windows(halves), start=1):
+        lines.append(f"meas tran cycle{k} avg diff from={begin:g}u to={end:g}u")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
