@@ -15,6 +15,10 @@ from escat.words import WordError, mu_from_word
 
 TEMPS = (-40, -15, 10, 25, 50, 75, 100, 125)
 BLOCK_TEMPS = (-40, 10, 60, 125)   # front-end runs; the model's values between them are cubic
+# The other supplies at tt run at the ends alone and take the curvature of
+# the corner's supply. Over the tt runs without mismatch this moved no R1
+# drop or V_BEH by more than 0.42 uV and no ratio by more than 3 ppm.
+END_TEMPS = (-40, 125)
 TRIM_TEMP = 25
 TRIM_VDD = 3.3
 TT_SUPPLIES = (2.5, 3.3, 3.6)      # read at tt besides the corner's own supply
@@ -69,16 +73,29 @@ def supplies_read(corner, corner_vdd):
 # Bench
 # ----------------------------------------------------------------------------
 
-def residual_for(run_dir, vdd, corner_temp):
-    """A1's clocked mean input difference at vdd, or None when switched off."""
-    if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
-        return None
-    header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
-    includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
-    try:
-        return a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v")
-    except a1_residual.ResidualError as error:
-        raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
+def residual_run(run_dir, vdd, corner_temp, results):
+    """A function for model_params.with_residual that runs A1's clocked residual at vdd.
+
+    The run starts from the crossing of the block runs at the corner's
+    temperature. Each result goes into results by supply, with None when
+    the residual is switched off.
+    """
+    def run(at_corner):
+        if os.environ.get(RESIDUAL_SWITCH, "").lower() == "zero":
+            results[vdd] = None
+            return None
+        header = model_params.supply_header(os.environ["SIGNOFF_HEADER"], run_dir, vdd)
+        includes = a1_residual.includes_for(os.environ["SIGNOFF_NETLIST"])
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            result = a1_residual.clocked_offset(run_dir, header, includes, corner_temp, name=f"a1_residual_{vdd:g}v",
+                                                start=a1_residual.nodesets(at_corner.gate))
+        except a1_residual.ResidualError as error:
+            raise AccuracyError(f"A1's clocked run at {vdd:g} V failed: {error}") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        results[vdd] = (result, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+        return result.offset
+    return run
 
 
 def convert(run_dir, program, vdd, params_by_temp, coefficients, temps):
@@ -109,19 +126,35 @@ def main():
     try:
         coefficients = load_coefficients()
         program = compile_model(run_dir, "words")
-        readings, words, residuals, trim_readings, below, loop = {}, {}, {}, {}, None, None
+        readings, words, residuals, trim_readings, below, loop, first = {}, {}, {}, {}, None, None, None
         order = [corner_vdd] + [vdd for vdd in supplies if vdd != corner_vdd]
         if TRIM_VDD not in supplies:
             order.append(TRIM_VDD)
         for vdd in order:
-            temps = TEMPS if vdd in supplies else (TRIM_TEMP,)
             centres = None if below is None else {temp: [vdd + value for value in pair] for temp, pair in below.items()}
-            residuals[vdd] = residual_for(run_dir, vdd, corner_temp)
-            params = model_params.extract(run_dir, temps, block_temps=BLOCK_TEMPS if vdd in supplies else None,
-                                          vdd=vdd, centres=centres, residual=residuals[vdd], loop=loop)
+            if first is None:
+                params = model_params.extract(run_dir, TEMPS, block_temps=BLOCK_TEMPS, vdd=vdd)
+                first = params
+            elif vdd in supplies:
+                # A2 is probed at the V_BEH that a run at every block temperature would hold.
+                nearest = min(BLOCK_TEMPS, key=lambda temp: abs(temp - corner_temp))
+                ends = model_params.extract(run_dir, END_TEMPS, vdd=vdd, centres=centres, loop=loop,
+                                            probe_vbeh=model_params.at_temperature(first, nearest).values["vbeh_s0_c0"])
+                params = model_params.bent_like(ends, first, TEMPS)
+            else:
+                # The trim supply runs at the corner's temperature as well,
+                # for the static chopper states and the clocked run's start.
+                both = model_params.extract(run_dir, sorted({TRIM_TEMP, corner_temp}), vdd=vdd, centres=centres,
+                                            loop=loop,
+                                            probe_vbeh=model_params.at_temperature(first, TRIM_TEMP).values["vbeh_s0_c0"])
+                at_corner = model_params.at_temperature(both, corner_temp)
+                params = {float(TRIM_TEMP): both[float(TRIM_TEMP)]}
             loop = loop or next(iter(params.values()))
             if below is None:
                 below = {temp: [value.gate[f"centre_s{swap}"] - vdd for swap in (0, 1)] for temp, value in params.items()}
+            run = residual_run(run_dir, vdd, corner_temp, residuals)
+            params = model_params.with_residual(params, run, corner_temp, at_corner if vdd not in supplies else None)
+            temps = sorted(params)
             got, got_words = convert(run_dir, program, vdd, params, coefficients, temps)
             (readings if vdd in supplies else trim_readings).update(got)
             words.update(got_words)
@@ -140,8 +173,12 @@ def main():
     (run_dir / ERROR_FILE).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     for vdd in sorted(residuals):
-        value = residuals[vdd]
-        print(f"A1 residual at {vdd:g} V: " + ("set to zero" if value is None else f"{1e6 * value:.2f} uV"))
+        if residuals[vdd] is None:
+            print(f"A1 residual at {vdd:g} V: set to zero")
+        else:
+            result, cpu = residuals[vdd]
+            print(f"A1 residual at {vdd:g} V: {1e6 * result.offset:.2f} uV, attempt {result.attempts} of {result.tried}, "
+                  f"{cpu:.1f} CPU-s")
     if TRIM_VDD not in supplies:
         print(f"trim reading at {TRIM_TEMP} C and {TRIM_VDD:g} V: {trim_reading:.4f} C")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

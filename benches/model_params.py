@@ -67,6 +67,7 @@ def state_name(swap, chop):
 
 
 STATE_NAMES = [state_name(s, c) for s in (0, 1) for c in (0, 1)]
+NODES = ("vbeh", "vr1", "ta", "ba", "tb", "bb")   # node voltages kept at the crossing of swap 0, chopper 0
 STATE_QUANTITIES = ("vbeh", "drop", "r1", "k")
 SCALAR_NAMES = ("r2", "a2_gain", "a2_offset", "vref", "c1", "int2_tau", "int2_zero", "dac_a", "dac_b",
                 "v1_min", "v1_max", "v2_min", "v2_max")
@@ -490,6 +491,7 @@ def operating_points(sweep):
                 "ix_b0": ix[0],
                 "ix_b1": ix[1],
                 "vref": at_gate(own, vg, "vref"),
+                "nodes": {node: at_gate(own, vg, node) for node in NODES},
             }
     return points
 
@@ -589,6 +591,7 @@ def combine(points, probes, scalars, temp, residual=0.0):
     gate = {state_name(s, c): points[(s, c)]["vg"] for s in (0, 1) for c in (0, 1)}
     gate.update({f"offset_{state_name(s, c)}": points[(s, c)]["offset"] for s in (0, 1) for c in (0, 1)})
     gate.update({f"centre_s{s}": (points[(s, 0)]["vg"] + points[(s, 1)]["vg"]) / 2 for s in (0, 1)})
+    gate.update({f"node_{node}": value for node, value in points[(0, 0)]["nodes"].items()})
     return ModelParams(float(temp), ordered, gate)
 
 
@@ -673,7 +676,7 @@ def interpolate(params, temp):
 
 
 def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, centres=None, residual=None,
-            loop=None):
+            loop=None, probe_vbeh=None):
     """Model parameters at each temperature from the block runs of one corner, sample and supply.
 
     The front end runs at each block temperature (each of temps unless
@@ -681,11 +684,15 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     lower polynomial through them), at the header's supply unless vdd is
     given. centres maps block temperatures to the gate voltage around which
     to search, from an earlier extract. A2, int2 and C1 run once, at the
-    corner's temperature, with V_BEH from the block run nearest to it;
+    corner's temperature, with V_BEH from the block run nearest to it or
+    probe_vbeh;
     loop, the ModelParams of an earlier extract of the same sample, lends
-    its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input difference from a clocked run at the corner's
-    temperature, replaces the mean of the two static chopper states there
-    in every R1 drop.
+    its C1 and int2 instead of a run at AC_HZ. residual, A1's mean input
+    difference from a clocked run at the corner's temperature, replaces the
+    mean of the static chopper states there in every R1 drop. It is either
+    a value in V or a function that takes the ModelParams at the corner's
+    temperature, to start the clocked run from its crossing, and returns
+    that value or None.
     """
     run_dir = Path(run_dir)
     try:
@@ -709,9 +716,11 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     points = frontend_run(run_dir, f"{name}_{supply:g}v", any_temp, includes, supply, runs, guess)
 
     nearest = min(points, key=lambda temp: abs(temp - corner_temp))
+    if probe_vbeh is None:
+        probe_vbeh = points[nearest][(0, 0)]["vbeh"]
     loop_includes = netlist_includes(netlist, LOOP_CELLS)
     log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes",
-                      probe_deck(any_temp, loop_includes, points[nearest][(0, 0)]["vbeh"], corner_temp, loop is None))
+                      probe_deck(any_temp, loop_includes, probe_vbeh, corner_temp, loop is None))
     probes = read_values(log, PROBES)
     if loop is None:
         scalars = read_values(log, SCALARS)
@@ -719,18 +728,70 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
         scalars = {name: loop.gate[f"loop_{name}"] for name in SCALARS}
 
     params = {temp: combine(values, probes, scalars, temp) for temp, values in points.items()}
-    shift = 0.0
-    if residual is not None:
-        at_corner = interpolate(params, corner_temp) if len(params) > 1 else next(iter(params.values()))
-        static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
-        shift = residual - sum(static) / len(static)
-        params = {temp: combine(values, probes, scalars, temp, shift) for temp, values in points.items()}
     for value in params.values():
-        value.gate["residual_shift"] = shift
+        value.gate["residual_shift"] = 0.0
         value.gate.update({f"loop_{name}": scalars[name] for name in SCALARS})
+    if residual is not None:
+        params = with_residual(params, residual, corner_temp)
     if block_temps is None:
         return params
     return {float(temp): interpolate(params, float(temp)) for temp in temps}
+
+
+def at_temperature(params, temp):
+    """ModelParams at temp, from one run or the polynomial through several."""
+    return interpolate(params, temp) if len(params) > 1 else next(iter(params.values()))
+
+
+def with_residual(params, residual, corner_temp, at_corner=None):
+    """params with A1's clocked mean in place of the static chopper states' mean at corner_temp.
+
+    residual is a value in V, None, or a function that takes the
+    ModelParams at corner_temp (to start the clocked run from its crossing)
+    and returns one of those. at_corner replaces the values of params at
+    corner_temp where they lie outside params' own temperatures. Every R1
+    drop moves by the same amount, so shifting before or after the
+    interpolation between temperatures gives the same parameters.
+    """
+    at_corner = at_corner or at_temperature(params, corner_temp)
+    if callable(residual):
+        residual = residual(at_corner)
+    if residual is None:
+        return params
+    static = [at_corner.gate[f"offset_{state_name(s, c)}"] for s in (0, 1) for c in (0, 1)]
+    shift = residual - sum(static) / len(static)
+    moved = {}
+    for temp, value in params.items():
+        values = {name: number + shift if name.startswith("drop_") else number for name, number in value.values.items()}
+        moved[temp] = ModelParams(value.temp, values, {**value.gate, "residual_shift": value.gate["residual_shift"] + shift})
+    return moved
+
+
+def bent_like(own, reference, temps):
+    """Parameters at temps from own's runs at two temperatures, with the curvature of reference.
+
+    reference holds parameters at three or more temperatures, of another
+    supply of the same sample. Their difference from own is taken as
+    linear in temperature between own's two temperatures.
+    """
+    if len(own) != 2:
+        raise ParamsError(f"{len(own)} temperatures given where two are needed")
+    low, high = sorted(own)
+    ends = {end: at_temperature(reference, end) for end in (low, high)}
+    bent = {}
+    for temp in temps:
+        base = at_temperature(reference, float(temp))
+        weight = (temp - low) / (high - low)
+
+        def follow(kind):
+            out = {}
+            for name, value in getattr(base, kind).items():
+                near, far = (getattr(own[end], kind)[name] - getattr(ends[end], kind)[name] for end in (low, high))
+                out[name] = value + near + weight * (far - near)
+            return out
+
+        bent[float(temp)] = ModelParams(float(temp), follow("values"), follow("gate"))
+    return bent
 
 
 def centre_at(centres, temp):
