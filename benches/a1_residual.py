@@ -2,7 +2,6 @@
 # a1_residual.py  Bias amplifier residual offset from a short clocked run
 # ============================================================================
 
-import os
 import re
 import resource
 import subprocess
@@ -11,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches import model_params
+from benches.command_env import command_environment
 
 CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_lshift_up", "escat_ctrl")
 PERIOD_US = 10.0
@@ -228,12 +228,9 @@ def includes_for(netlist):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set ({error})", file=sys.stderr)
+        run_dir, header, netlist, temp = command_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
