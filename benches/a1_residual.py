@@ -15,7 +15,7 @@ from benches.command_env import command_environment
 CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_lshift_up", "escat_ctrl")
 PERIOD_US = 10.0
 LEAD_US = 0.5             # first rising CLK edge after the operating point
-HALVES = 4                # half cycles run after the lead
+HALVES = 4                # half cycles run after LEAD_US
 SETTLED_V = 1e-6          # largest change between the last two windows, half a cycle apart
 TMAX_US = 0.2
 TIMEOUT_S = 60

@@ -47,9 +47,9 @@ GATE = {"s0_c0": 2.2167606, "s0_c1": 2.2251, "node_vbeh": 0.6614857, "node_vr1":
 # ----------------------------------------------------------------------------
 
 def test_deck_holds_the_clock_path_and_the_loop():
-    text = ar.deck("/h/header.spice", ["/n/cells.spice", "/n/extra.spice"], -40)
-    assert ".include /h/header.spice" in text
-    assert ".include /n/cells.spice" in text and ".include /n/extra.spice" in text
+    text = ar.deck("run/header.spice", ["netlist/cells.spice", "netlist/extra.spice"], -40)
+    assert ".include run/header.spice" in text
+    assert ".include netlist/cells.spice" in text and ".include netlist/extra.spice" in text
     assert re.search(r"^\.temp -40$", text, re.M)
     assert "PULSE(0 {vddd} 0.5u 5n 5n 4.995u 10u)" in text
     assert re.search(r"^RCLK\s+clks\s+clk\s+1k$", text, re.M)

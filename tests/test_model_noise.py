@@ -22,8 +22,10 @@ RAWS = ["devices_b0.raw", "devices_b1.raw"]
 
 
 def case_dir(tmp_path):
-    for name in SPECTRA + RAWS:
+    for name in SPECTRA:
         shutil.copy(CASES / name, tmp_path / name)
+    for name in RAWS:
+        shutil.copy(CASES / name.replace(".raw", "_raw.txt"), tmp_path / name)
     return tmp_path
 
 
@@ -168,7 +170,7 @@ def test_garbled_spectra_fail(tmp_path, name, text):
 
 
 def test_device_split_of_the_known_raw_file():
-    names, table = mn.read_raw(CASES / "devices_b0.raw")
+    names, table = mn.read_raw(CASES / "devices_b0_raw.txt")
     share, every = mn.device_share(names, table, "xa1.")
     assert share == pytest.approx(np.full(3, 5e-12))
     assert every == pytest.approx(np.full(3, 13e-12))
@@ -192,7 +194,7 @@ def test_split_that_departs_from_the_devices_fails(tmp_path, bit, factor):
 
 def test_devices_that_miss_the_total_fail(tmp_path):
     directory = case_dir(tmp_path)
-    text = (CASES / "devices_b1.raw").read_text().replace("1.60000000e-13", "1.20000000e-13")
+    text = (CASES / "devices_b1_raw.txt").read_text().replace("1.60000000e-13", "1.20000000e-13")
     (directory / "devices_b1.raw").write_text(text)
     with pytest.raises(mn.NoiseError, match="add up"):
         mn.check_split(directory, mn.read_spectra(directory))
@@ -207,13 +209,13 @@ def test_devices_that_miss_the_total_fail(tmp_path):
 ])
 def test_garbled_raw_files_fail(tmp_path, edit):
     path = tmp_path / "devices_b0.raw"
-    path.write_text(edit((CASES / "devices_b0.raw").read_text()))
+    path.write_text(edit((CASES / "devices_b0_raw.txt").read_text()))
     with pytest.raises(mn.NoiseError):
         mn.read_raw(path)
 
 
 def test_raw_without_a1_fails():
-    names, table = mn.read_raw(CASES / "devices_b0.raw")
+    names, table = mn.read_raw(CASES / "devices_b0_raw.txt")
     with pytest.raises(mn.NoiseError, match="no device"):
         mn.device_share(names, table, "xa9.")
 

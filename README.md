@@ -116,13 +116,17 @@ The benches are listed below.
 | dac_charge | benches/dac_charge.sp | charge_error_pct, the DAC charge that the switch edges lose or add, no row |
 | bias_ramps | benches/bias_ramps.sp | 100 ms ramp and brown-out without the clock, recorded in doc/notes/bias-static-startup.md |
 | int1_range | benches/int1_range.sp | A2's output range, recorded in doc/notes/int1-reset-release-glitch.md |
-| model_accuracy | benches/model_accuracy.py (command) | inaccuracy_c, the signed worst trimmed error of the model in precise mode |
-| model_noise | benches/model_noise.py (command) | fast_rms_c, precise_rms_c |
+| model_accuracy | benches/model_accuracy.py (command) | inaccuracy_c, the signed worst trimmed error of the model in precise mode over the supplies read, and supply_shift_c |
+| model_noise | benches/model_noise.py (command) | fast_rms_c, precise_rms_c, and the share of A1, of the rest and of quantization in each range |
 | model_agreement | benches/model_agreement.py (command) | count_diff, and the corrected counts of both runs |
+| a1_residual | benches/a1_residual.py (command) | A1's residual offset after chopping from a short clocked run, no row |
+| clocked_dac, switch_charge | benches/clocked_dac.py, benches/switch_charge.py (commands) | current into X with A1 chopping, and the charge at each change of BS, no row |
 | logic_bench | benches/logic_bench.py (command) runs benches/logic_bench.sv in Icarus | failures, unknown_outputs |
 | logic_flow | benches/logic_flow.py (command) runs flow/escat_dig/run.sh | setup_slack_ns, hold_slack_ns, route_violations |
 
 The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
+
+The modulator model (model/escat_modulator.sv) is written in the loop's own quantities. For each swap and chopper state it takes V_BEH, the low-branch R1 drop, R1 as a large-signal ratio and the DAC unit current over the low-branch unit current (k), with R2 as a large-signal ratio, A2's gain and offset, C1, VREF, int2's time constant and zero and the limits of both integrators. The current into X is b·k·ΔV/R1 or a·k·ΔV/R1 less R2's current at X, and each interval between clock edges is integrated in closed form. benches/model_params.py takes these values from DC runs with the I_P loop opened at the mirror gate (VG driven, A1 nulled), at the point where the R1 drop meets A1's offset in each chopper state (doc/notes/model-params-operating-point.md). A1's residual after chopping comes from a short clocked run of A1 in the front end at each supply (benches/a1_residual.py, doc/notes/a1-residual-clocked-run.md). model_accuracy trims every sample once, at 25 °C and 3.3 V, and reads it from -40 to 125 °C at the corner's supply, and at tt at 2.5, 3.3 and 3.6 V. model_noise applies A1's share of the noise with the chopper's sign every half cycle and the DAC's share only on BS = 0 cycles (doc/notes/noise-estimate-chopper.md).
 
 Five faults are planted, each a patch applied to a copy. The beta multiplier without its start-up (tests/faults/no_bias_startup.patch) is caught by the bias_startup row, one npn of group A wired into group B in the layout (tests/faults/npn_group_swap.patch) is caught by LVS, and a RANGE change that leaves the window sum running (tests/faults/decimator_range_sum.patch) is caught by logic_bench. One high-branch unit left out of the front end (tests/faults/missing_high_unit.patch) moves the model's trimmed error by several degrees, but the inaccuracy row fails without it, so the fault is aimed at the untrimmed reading at tt (conversion_tt). The front end's start-up with its pull-down tied off (tests/faults/no_frontend_startup.patch) is not caught, because the I_P loop has no stable zero-current state (doc/notes/frontend-startup-redundant.md), and it stands in signoff/pending as a listed miss.
 

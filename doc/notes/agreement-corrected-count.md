@@ -1,6 +1,6 @@
 # Corrected counts of the model and the transistors
 
-model_agreement runs escat_afe on transistors and the model from the same reset state for 128 fast-mode cycles and compares the counts corrected by int1's residual charge, which equal 128·μ, against the goal of ±0.1 count. The CI run read +0.172 (tt), +0.282 (slow_cold) and −0.004 (fast_hot), model minus transistors. Most of that gap was in the reading of the transistor run, a smaller part in the block runs that feed the model, and the rest is made of loop effects of a few hundredths of a count each. Every figure below comes from `signoff sim` runs without mismatch in this worktree: model_agreement at tt, slow_cold and fast_hot (which reproduced the CI figures), the same transistor deck rerun with X, BSH, BSHB, OUT2, VR1 and VBEH saved (the trace runs, which follow the same time grid), and the short benches named in each row. Counts are over the 128 cycles of the run. A positive figure is one that the model lacks and that raises the transistors' corrected count against the model's.
+model_agreement runs escat_afe on transistors and the model from the same reset state for 128 fast-mode cycles and compares the counts corrected by int1's residual charge, which equal 128·μ, against the goal of ±0.1 count. The CI run read +0.172 (tt), +0.282 (slow_cold) and −0.004 (fast_hot), model minus transistors. Most of that gap was in the reading of the transistor run, a smaller part in the block runs that feed the model, and the rest is made of loop effects of a few hundredths of a count each. Every figure below comes from `signoff sim` runs without mismatch: model_agreement at tt, slow_cold and fast_hot (which reproduced the CI figures), the same transistor deck rerun with X, BSH, BSHB, OUT2, VR1 and VBEH saved (the trace runs, which follow the same time grid), and the short benches named in each row. Counts are over the 128 cycles of the run. A positive figure is one that the model lacks and that raises the transistors' corrected count against the model's.
 
 ## 1 Reading of the transistor run
 
@@ -51,7 +51,7 @@ A1's residual moves I_P by the residual over the R1 drop (51.6 mV at tt, 39.6 mV
 
 clocked_dac holds X at V_BEH as the block runs do and compares the current into X with A1 chopping through escat_lshift_up and escat_ctrl against the mean of both static chopper states. Chopping moves the DAC-on current by +0.385 nA (+0.013 % of the DAC current) at tt and −1.099 nA (−0.054 %) at slow_cold, and the DAC-off current by under 0.02 nA.
 
-The block runs of benches/model_params.py set gmin to 1e-10, ten times the header's. They read the DAC-on current 1.70 nA (tt), 2.00 nA (slow_cold) and 1.25 nA (fast_hot) above the same deck at 1e-11, and the DAC-off current within 0.03 nA, so the extra current flows through the DAC path into X. The device that carries it was not isolated. The static operating points of clocked_dac agree with the runs at 1e-11 within 0.1 nA. The 1e-11 deck stopped with "timestep too small" after the swap step at tt and fast_hot, so the unswapped states stand in for both there.
+The closed-loop transient block runs that fed the model until the opened runs replaced them set gmin to 1e-10, ten times the header's. The opened runs use the header's value. They read the DAC-on current 1.70 nA (tt), 2.00 nA (slow_cold) and 1.25 nA (fast_hot) above the same deck at 1e-11, and the DAC-off current within 0.03 nA, so the extra current flows through the DAC path into X. The device that carries it was not isolated. The static operating points of clocked_dac agree with the runs at 1e-11 within 0.1 nA. The 1e-11 deck stopped with "timestep too small" after the swap step at tt and fast_hot, so the unswapped states stand in for both there.
 
 ## 3 Equation for the model
 
@@ -68,7 +68,7 @@ where b_DAC follows the decided bit t_join after the strobe when the bit falls (
 | Δi_chop | clocked_dac: clocked minus static current into X with the DAC on X | +0.385 nA | −1.099 nA | not run |
 | inet | block runs at the header's gmin | | | |
 
-The prototype in this worktree's model/escat_modulator.sv takes t_join and t_leave as +dac_join and +dac_leave. The table gives the model's corrected count minus the transistors' (OUT1 − X reading) from the model rerun on the kept transistor waveforms, with the terms added in turn.
+A prototype of the earlier model that took t_join and t_leave as plusargs was run on the kept transistor waveforms, and is not kept. The table gives the model's corrected count minus the transistors' (OUT1 − X reading) from the model rerun on the kept transistor waveforms, with the terms added in turn.
 
 | Model | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -79,6 +79,14 @@ The prototype in this worktree's model/escat_modulator.sv takes t_join and t_lea
 | Block values at gmin 1e-11, Δi_chop and delays | −0.012 | +0.004 | +0.015 (without Δi_chop) |
 
 The delays alone make slow_cold worse, because there the block runs' gmin and the chopping offset them. The three together hold all corners within 0.015 count. The delays come from the transistor loop and depend on its overdrives, so a block-run measure for them is still open.
+
+The model keeps its equations without these terms. The reading of section 1 alone brings every corner within the goal, Δi_chop needs a clocked run of about 30 CPU-s that fails its operating point at fast_hot, and the two delays are measured only in the transistor loop. With the equation model and its opened block runs at the header's gmin, `signoff sim signoff/escat.toml model_agreement` read the corrected differences below, with count_diff 0, 0 and +1.
+
+| Corner | Model | Transistors | Difference |
+|---|---|---|---|
+| tt | 67.158 | 67.217 | −0.059 |
+| slow_cold | 37.846 | 37.891 | −0.045 |
+| fast_hot | 92.370 | 92.393 | −0.023 |
 
 ## 4 Benches
 
@@ -91,4 +99,4 @@ Every short bench below is a design bench read by no row.
 | switch_charge | charge into X at a join and a leave beyond the clocked currents, and the delays | 277 s |
 | dac_charge.sp | DAC charge error with ideal bias | 68 s |
 
-clocked_dac fails at fast_hot: the operating point of its static decks does not converge with X held and the DAC on X, and the chopped deck stopped the same way, so Δi_chop is not measured there. The block runs avoid the same failure with a supply ramp.
+clocked_dac fails at fast_hot: the operating point of its static decks does not converge with X held and the DAC on X, and the chopped deck stopped the same way, so Δi_chop is not measured there. The opened block runs avoid the same failure by driving VG.

@@ -37,7 +37,7 @@ These were met while the runs were brought up and each has a guard in the code.
 
 ## 4 Against the closed-loop transients
 
-The code of commit 5f84d4c was run beside the new code without mismatch at tt, 27 °C and at fast_hot, 125 °C, each at one block temperature (scratch scripts outside the worktree). The old deck set gmin to 1e-10 where the header sets 1e-11, and gmin alone moves the R1 drop by 20 to 38 µV, so the new runs were repeated with gmin 1e-10. The table gives the largest difference, new less old, over the eight states.
+The code of commit 5f84d4c was run beside the new code without mismatch at tt, 27 °C and at fast_hot, 125 °C, each at one block temperature (scratch scripts outside the repository). The old deck set gmin to 1e-10 where the header sets 1e-11, and gmin alone moves the R1 drop by 20 to 38 µV, so the new runs were repeated with gmin 1e-10. The table gives the largest difference, new less old, over the eight states.
 
 | Quantity | tt, 27 °C, gmin 1e-10 | tt, header gmin | fast_hot, 125 °C, gmin 1e-10 | fast_hot, header gmin |
 |---|---|---|---|---|
