@@ -13,7 +13,7 @@ CELLS = ("escat_bias", "escat_frontend", "escat_biasamp", "escat_int1", "escat_i
 LOOP_CELLS = ("escat_bias", "escat_int1", "escat_int2")
 AC_HZ = 1e3                # C1, and int2 below the C_F bypass
 LIFT = 0.3                 # V on A2's output for its gain
-LIMIT_LIFT = 3.0           # V past both output limits
+LIMIT_MARGINS = (0.5, 0.25) # V past VDD and past ground, at the ends of the lift; the second for a retry
 LIMIT_STEP = 0.25
 TIMEOUT_S = 300
 DAC_A, DAC_B = 0, 6
@@ -137,15 +137,22 @@ def deck_head(title, header, includes, vdd):
 
 
 def search_deck(header, includes, vdd, temp):
-    """The first segment's crossing on a coarse grid of VG, from VG near VDD down."""
+    """The crossing of each swap state's first segment on a coarse grid of VG, from VG near VDD down.
+
+    A1's raw offset and the npn draw of a mismatch sample can part the two
+    swap states' crossings by more than the retry grid spans (56 mV of VG
+    at fast_hot, 125 C in one sample), so each is searched on its own.
+    """
     start, stop, step = COARSE
     lines = deck_head("search for the crossing of the opened I_P loop", header, includes, vdd)
-    lines += [f"option temp={temp:g}",
-              "alter vscale dc = 0",
-              f"dc vc0 {vdd - start:g} {vdd - stop:g} {-step:g}",
-              "let g = v(vr1) - v(ap)",
-              "meas dc coarse find v(vg) when g=0",
-              ".endc", ".end", ""]
+    lines += [f"option temp={temp:g}", "alter vscale dc = 0"]
+    for swap in (0, 1):
+        first_point = SEGMENTS.index(next(state for state in SEGMENTS if state[0] == swap)) * POINTS
+        lines += [f"alter vu dc = {first_point}",
+                  f"dc vc{swap} {vdd - start:g} {vdd - stop:g} {-step:g}",
+                  "let g = v(vr1) - v(ap)",
+                  f"meas dc coarse{swap} find v(vg) when g=0"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -154,7 +161,8 @@ def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
 
     centres lists, for each temperature, the gate's centre in each swap
     state. Without them the first temperature is swept on a grid WIDE times
-    wider around first, a gate voltage near the crossing, and each later
+    wider around first, a gate voltage near the crossing (or one for each
+    swap state), and each later
     temperature is centred on the crossings before it, moved along the
     slope of the two before.
     """
@@ -177,7 +185,8 @@ def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
         if centres is not None:
             lines += [f"alter vc{swap} dc = {centres[number][swap]:.6f}" for swap in (0, 1)]
         elif number == 0:
-            lines += [*(f"alter vc{swap} dc = {first:.6f}" for swap in (0, 1)),
+            starts = first if isinstance(first, (tuple, list)) else (first, first)
+            lines += [*(f"alter vc{swap} dc = {starts[swap]:.6f}" for swap in (0, 1)),
                       f"alter vscale dc = {WIDE}"]
             lines += sweep(number)
             lines.append("alter vscale dc = 1")
@@ -196,24 +205,29 @@ def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
     return "\n".join(lines)
 
 
-def lift_points():
-    """(lift on A2's output, lift on int2's output) at each point of the probe sweep."""
-    steps = round(LIMIT_LIFT / LIMIT_STEP)
+def limit_lift(vdd, margin):
+    """Lift that takes an output from VREF = VDD/2 past either rail by margin, in whole steps."""
+    return LIMIT_STEP * math.ceil((vdd / 2 + margin) / LIMIT_STEP - 1e-9)
+
+
+def lift_points(top):
+    """(lift on A2's output, lift on int2's output) at each point of the probe sweep to +-top."""
+    steps = round(top / LIMIT_STEP)
     up = [LIMIT_STEP * k for k in range(1, steps + 1)]
     points = [(0.0, 0.0), (LIFT, 0.0)]
     points += [(max(level, LIFT + LIMIT_STEP), level - LIMIT_STEP) for level in up]
-    points += [(LIMIT_LIFT, LIMIT_LIFT)]
-    points += [(LIMIT_LIFT - LIMIT_STEP * k, LIMIT_LIFT - LIMIT_STEP * k) for k in range(1, 2 * steps + 1)]
+    points += [(top, top)]
+    points += [(top - LIMIT_STEP * k, top - LIMIT_STEP * k) for k in range(1, 2 * steps + 1)]
     return points
 
 
-def probe_deck(header, includes, vbeh, temp, ac=True):
+def probe_deck(header, includes, vbeh, temp, top, ac=True):
     """A2 as a follower at VREF and int2 with its DC loop through L2, lifted past both limits in one sweep.
 
     With ac, C1 and int2 are taken at AC_HZ as well.
     """
-    points = lift_points()
-    top = points.index((LIMIT_LIFT, LIMIT_LIFT))
+    points = lift_points(top)
+    top = points.index((top, top))
     first = [f"{u}, {a:g}" for u, (a, _) in enumerate(points)]
     second = [f"{u}, {b:g}" for u, (_, b) in enumerate(points)]
     lines = [
@@ -614,8 +628,10 @@ def run_ngspice(run_dir, name, text):
 
 
 def search_run(run_dir, name, header, includes, vdd, temp):
+    """Coarse crossing of each swap state, in V of VG."""
     log = run_ngspice(run_dir, name, search_deck(header, includes, vdd, temp))
-    return read_values(log, ["coarse"])["coarse"]
+    values = read_values(log, ["coarse0", "coarse1"])
+    return (values["coarse0"], values["coarse1"])
 
 
 def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
@@ -719,8 +735,18 @@ def extract(run_dir, temps, name="model_params", block_temps=None, vdd=None, cen
     if probe_vbeh is None:
         probe_vbeh = points[nearest][(0, 0)]["vbeh"]
     loop_includes = netlist_includes(netlist, LOOP_CELLS)
-    log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes",
-                      probe_deck(any_temp, loop_includes, probe_vbeh, corner_temp, loop is None))
+    # Lifts far past the rails stopped the sweep in two tt samples at 2.5 V
+    # (xbias.vgn), so each lift ends a margin past the rail, and a sweep
+    # that stops is run once more with the smaller margin.
+    for attempt, margin in enumerate(LIMIT_MARGINS, start=1):
+        try:
+            log = run_ngspice(run_dir, f"{name}_{supply:g}v_probes_{attempt}",
+                              probe_deck(any_temp, loop_includes, probe_vbeh, corner_temp,
+                                         limit_lift(supply, margin), loop is None))
+            break
+        except ParamsError:
+            if attempt == len(LIMIT_MARGINS):
+                raise
     probes = read_values(log, PROBES)
     if loop is None:
         scalars = read_values(log, SCALARS)

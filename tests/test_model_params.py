@@ -282,11 +282,30 @@ def test_frontend_deck_widens_the_first_grid_and_steps_every_temperature():
     assert "alter vc1 dc = 2.420000" in given and "vscale" not in given.split(".control")[1]
 
 
-def test_search_deck_sweeps_the_first_segment_down_from_vdd():
+def test_search_deck_sweeps_each_swap_state_down_from_vdd():
     deck = mp.search_deck("h.spice", ["n.spice"], 2.5, -40.0)
     start, stop, step = mp.COARSE
     assert f"dc vc0 {2.5 - start:g} {2.5 - stop:g} {-step:g}" in deck
-    assert "option temp=-40" in deck and "meas dc coarse find v(vg) when g=0" in deck
+    assert f"dc vc1 {2.5 - start:g} {2.5 - stop:g} {-step:g}" in deck
+    assert "option temp=-40" in deck
+    assert "meas dc coarse0 find v(vg) when g=0" in deck and "meas dc coarse1 find v(vg) when g=0" in deck
+    # each sweep sits at the first point of a segment of its own swap state
+    control = deck.split(".control")[1]
+    assert control.index("alter vu dc = 0") < control.index("dc vc0")
+    swapped = f"alter vu dc = {2 * mp.POINTS}"
+    assert mp.SEGMENTS[2][0] == 1 and control.index(swapped) < control.index("dc vc1")
+
+
+def test_first_grid_takes_a_centre_for_each_swap_state():
+    deck = mp.frontend_deck("h.spice", ["n.spice"], 3.6, [125.0], first=(2.48, 2.54))
+    assert "alter vc0 dc = 2.480000" in deck and "alter vc1 dc = 2.540000" in deck
+
+
+def test_lift_ends_a_margin_past_either_rail_in_whole_steps():
+    assert mp.limit_lift(2.5, 0.5) == pytest.approx(1.75)
+    assert mp.limit_lift(3.6, 0.5) == pytest.approx(2.5)
+    assert mp.limit_lift(3.3, 0.25) == pytest.approx(2.0)
+    assert mp.limit_lift(3.6, 0.5) > mp.limit_lift(2.5, 0.5)
 
 
 def test_segments_that_disagree_on_the_front_end_fail():
@@ -298,10 +317,19 @@ def test_segments_that_disagree_on_the_front_end_fail():
 
 
 def test_lift_points_start_at_the_gain_pair_and_pass_both_limits():
-    points = mp.lift_points()
+    points = mp.lift_points(1.75)
     assert points[:2] == [(0.0, 0.0), (mp.LIFT, 0.0)]
-    assert (mp.LIMIT_LIFT, mp.LIMIT_LIFT) in points
-    assert points[-1] == (-mp.LIMIT_LIFT, -mp.LIMIT_LIFT)
+    assert (1.75, 1.75) in points
+    assert points[-1] == pytest.approx((-1.75, -1.75))
+
+
+def test_probe_deck_reads_the_limits_at_the_ends_of_its_lift():
+    deck = mp.probe_deck("h.spice", ["n.spice"], 0.68, 27.0, 1.75, ac=False)
+    points = mp.lift_points(1.75)
+    assert f"dc vu 0 {len(points) - 1} 1" in deck
+    assert f"meas dc v1_max find v(out1) at={points.index((1.75, 1.75))}" in deck
+    assert f"meas dc v1_min find v(out1) at={len(points) - 1}" in deck
+    assert "-1.75" in deck and "-2" not in deck.split("Blift2")[0].split("Blift ")[1]
 
 
 SCHEMATIC = """.subckt escat_frontend VDD VSS VG SWH SWHB BSH BSHB VBEH VR1 X

@@ -34,6 +34,8 @@ These were met while the runs were brought up and each has a guard in the code.
 | Newton's result depends on the path at reltol 1e-3 | 10 µV in V_BEH, 0.16 % in the DAC current between grids | reltol 1e-5 in these decks: 50 nV and 0.4 ppm |
 | An operating point reached from the end of the coarse sweep at slow_cold, -40 °C held the low group's V_BE 12 mV high at its own current | the sensed R1 drop 86 µV off in one segment | the two segments of a swap state must agree within 20 µV at every VG, or that temperature is run again from a search of its own |
 | The coarse search over 0.6 to 1.8 V below VDD in 0.1 V steps | 12.7 CPU-s at slow_cold | 0.8 to 1.4 V below VDD |
+| The two swap states' crossings lay 56 mV of VG apart in one sample, and the retry centred both on the first swap state's search | the crossing in the outer step of the grid twice, at 125 °C in sample 18 of slow_cold and of fast_hot (CI run on commit 'Pending: resolution rows and the corrected-count goal met...') | the search finds each swap state's crossing and the retry centres each on its own; both samples then ran (`signoff sim` with `--samples 18`) |
+| A2 and int2 lifted 3 V past VREF drove the bias block out of its operating point at 2.5 V | the probe sweep stopped at node xbias.vgn in samples 20 and 23 of tt at 2.5 V (the same CI run) | each lift ends 0.5 V past its rail, and a sweep that stops runs once more 0.25 V past; both samples then ran (`signoff sim` with `--samples 23`) |
 
 ## 4 Against the closed-loop transients
 
