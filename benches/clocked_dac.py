@@ -9,6 +9,18 @@ from benches.command_env import command_environment
 from benches import a1_residual, model_params
 
 CELLS = a1_residual.CELLS
+CORE_LINES = (
+    "* clock path, bias, front end and A1 in the order of the offset bench",
+    "XLC    vdd vddd 0 clk clki clkib  escat_lshift_up",
+    "XLR    vdd vddd 0 rst_n rstni rstnib  escat_lshift_up",
+    "XLS    vdd vddd 0 swap swi swib  escat_lshift_up",
+    "XCT    vdd 0 clki clkib swi swib rstni rstnib ch chb clkh swh swhb rsth rsthb  escat_ctrl",
+    "Xbias  vdd 0 iba1 iba2 ibi2 vref  escat_bias",
+    "Xfe    vdd 0 vg swh swhb bsh bshb vbeh vr1 x  escat_frontend",
+    "Xa1    vdd 0 vr1 vbeh vg iba1 ch chb  escat_biasamp",
+    "XMLA   iba2 iba2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
+    "XMLI   ibi2 ibi2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
+)
 VALUE = re.compile(r"^\s*(inet_static)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I | re.M)
 
 
@@ -50,16 +62,7 @@ def deck(header, includes, temp, bit, clock):
         f"VBSH   bsh    0  {'{vdd}' if bit else '0'}",
         f"VBSHB  bshb   0  {'0' if bit else '{vdd}'}",
         "",
-        "* clock path, bias, front end and A1 in the order of the offset bench",
-        "XLC    vdd vddd 0 clk clki clkib  escat_lshift_up",
-        "XLR    vdd vddd 0 rst_n rstni rstnib  escat_lshift_up",
-        "XLS    vdd vddd 0 swap swi swib  escat_lshift_up",
-        "XCT    vdd 0 clki clkib swi swib rstni rstnib ch chb clkh swh swhb rsth rsthb  escat_ctrl",
-        "Xbias  vdd 0 iba1 iba2 ibi2 vref  escat_bias",
-        "Xfe    vdd 0 vg swh swhb bsh bshb vbeh vr1 x  escat_frontend",
-        "Xa1    vdd 0 vr1 vbeh vg iba1 ch chb  escat_biasamp",
-        "XMLA   iba2 iba2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
-        "XMLI   ibi2 ibi2 0 0 sg13_hv_nmos w=10u l=2u as=4p ad=4p ps=21u pd=21u",
+        *CORE_LINES,
         "",
         "* X held at V_BEH, as A2 holds it",
         "Ex     xf     0  vbeh 0 1",

@@ -171,11 +171,7 @@ figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
 estimated wire loads and the front-end core extracted, and "model" means
 the real-number model fed by block runs of those schematics. "CI" is the
-run of ``make check`` in a fresh clone on the commit 'Datasheet curves
-from the CI run's conversion...'. Its spec stage printed the same
-figures as a run on the commit 'CI installs Icarus when the machine
-lacks it', which was stopped in its fault stage and from which the curves
-of section 7 were drawn. A row that is not met stands in
+run of ``make check`` in a fresh clone on the commit '@@COMMIT@@'. A row that is not met stands in
 signoff/pending with its cause.
 
 .. list-table::
@@ -189,12 +185,12 @@ signoff/pending with its cause.
      - Run
    * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V (inaccuracy)
      - ±2.0 °C at 3σ
-     - -1.82 to +1.99 °C at tt, -2.33 to +1.14 °C at slow_cold, -1.11 to +2.07 °C at fast_hot (mean ± 3σ of 30 samples); not met at slow_cold and fast_hot
+     - @@INACC@@ (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
      - model
      - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
      - at most 0.1 °C rms
-     - 0.065 °C at tt, 0.045 °C at slow_cold, 0.101 °C at fast_hot; not met at fast_hot
+     - 0.0291 °C at tt, 0.0226 °C at slow_cold, 0.0528 °C at fast_hot
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Bias amplifier DC gain (bias_amp_gain)
@@ -219,7 +215,7 @@ signoff/pending with its cause.
      - CI, supply at tt
    * - Model against transistors, counts over 128 cycles (model_agreement)
      - ±2 counts
-     - 0 at tt, 0 at slow_cold, +1 at fast_hot
+     - 0 at tt, 0 at slow_cold, +1 at fast_hot (corrected counts -0.059, -0.045, -0.023 against the project's ±0.1)
      - model against schematic
      - CI, model_agreement
    * - Untrimmed reading at tt (conversion_tt)
@@ -284,7 +280,7 @@ signoff/pending with its cause.
      - CI, logic_flow
    * - Precise-mode resolution, stretch (resolution_precise)
      - at most 0.02 °C rms
-     - 0.063 °C at tt, 0.045 °C at slow_cold, 0.097 °C at fast_hot; not met
+     - 0.0103 °C at tt, 0.0080 °C at slow_cold, 0.0092 °C at fast_hot
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Inaccuracy after trim, stretch (inaccuracy_stretch)
@@ -295,13 +291,13 @@ signoff/pending with its cause.
 
 The model's trimmed error is mostly a gain error in X. Its spread comes
 from the DAC units against the low-branch unit and from R2 against R1,
-which spread 0.54 % (σ) where the plan allowed 0.3 %
-(doc/notes/inaccuracy-mirror-match.md). The fast-mode noise estimate
-holds A1's flicker noise as if it were not chopped
-(doc/notes/noise-estimate-chopper.md). The counts of the model and the
-transistors, each corrected by the first integrator's residual charge,
-differ by +0.17 at tt, +0.28 at slow_cold and -0.004 at fast_hot against
-the project's goal of ±0.1 (doc/notes/agreement-corrected-count.md).
+which spread about three times the share that the error budget gives them
+(doc/notes/inaccuracy-mirror-match.md). Quantization sets the fast-mode
+resolution once A1's share of the noise is applied with the chopper's sign
+every half cycle (doc/notes/noise-estimate-chopper.md). The counts of the
+model and the transistors, each corrected by the first integrator's
+residual charge, agree within the project's goal of ±0.1 count
+(doc/notes/agreement-corrected-count.md).
 
 4.1 Conversions with the decimator in the loop
 ----------------------------------------------
@@ -399,6 +395,29 @@ then ran the whole conversion again from the supply ramp on another time
 grid, which finished (doc/notes/convert-logic-in-loop.md). In every run
 DONE rose on edge 127, the word that the fast window makes of the sampled
 bits equalled DOUT, and μ stayed between 0.296 and 0.722.
+
+4.2 Trim and supply
+-------------------
+
+A part is trimmed once, from one precise reading at 25 °C and VDD = 3.3 V,
+as a gain on the kelvin reading. The model reads every mismatch sample
+with that trim from -40 to 125 °C at its corner's supply, and at tt at
+2.5, 3.3 and 3.6 V, and the inaccuracy row takes the worst of them. The
+table below gives the shift of the 25 °C reading from 3.3 V to the lowest
+supply read, over the 30 samples of each corner in the CI run (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply read
+     - Shift at 25 °C, mean (°C)
+     - Shift, σ (°C)
+     - Sensitivity (°C/V)
+@@SHIFTROWS@@
+
+The shift comes mostly from A1's residual offset after chopping, which
+grows with the supply (doc/notes/biasamp-residual-high-vdd.md).
 
 5 Timing
 ========

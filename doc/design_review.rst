@@ -274,13 +274,13 @@ built yet and stand in ``signoff/pending``.
      - serious
      - Mirror units matched to about 0.12 % (sigma) and R2 against R1 to 0.1 %, with the budget
        of the architecture as measured. Not built yet.
-     - inaccuracy row (not met, listed); shares in doc/notes/inaccuracy-mirror-match.md
+     - inaccuracy row (not met, listed); the shares by the same regression, not run yet
    * - 33
      - A gain on X (an α trim) cancels the mirror's share exactly but widens the corner means
        to −1.04 °C and +0.70 °C, and an offset on X leaves about ±2.8 °C.
      - moderate
      - The trim stays a gain on the kelvin reading, and the mirror is what changes.
-     - the trim comparison in doc/notes/inaccuracy-mirror-match.md
+     - a trim comparison on the project's own samples, not run yet
    * - 34
      - Each corner was trimmed at its own supply, so a part trimmed once and run from 2.5 to
        3.6 V was never simulated.

@@ -28,9 +28,9 @@ The table below gives every row of the specification and the figure that the las
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Inaccuracy after one-point trim (inaccuracy) | ±2.0 °C at 3σ | -1.82 to +1.99 °C at tt, -2.33 to +1.14 °C at slow_cold, -1.11 to +2.07 °C at fast_hot, 30 samples each; **not met** | model |
-| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.065, 0.045 and 0.101 °C at tt, slow_cold, fast_hot; **not met** at fast_hot | model, thermal part from .noise |
-| Model against transistors (model_agreement) | ±2 counts | 0, 0 and +1 count | model against schematic |
+| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | @@INACC@@; **not met** | model |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0291, 0.0226 and 0.0528 °C at tt, slow_cold, fast_hot | model, thermal part from .noise |
+| Model against transistors (model_agreement) | ±2 counts | 0, 0 and +1 count; corrected counts -0.059, -0.045 and -0.023 (project goal ±0.1) | model against schematic |
 | Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.08, +0.16, +0.09 °C | schematic |
 | Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.40 to -0.01 °C in nine runs | schematic |
 | Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic |
@@ -42,10 +42,10 @@ The table below gives every row of the specification and the figure that the las
 | Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0, 0 | logic in Icarus |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7997.98 ns, 0.132 ns | routed logic |
 | Violations after detailed routing (logic_route) | 0 | 0 | routed logic |
-| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.063, 0.045 and 0.097 °C; not met | model |
+| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0103, 0.0080 and 0.0092 °C | model |
 | Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
-The inaccuracy misses its row at slow_cold and fast_hot because the DAC units against the low-branch unit and R2 against R1 spread 0.54 % (σ) where the plan allowed 0.3 % (doc/notes/inaccuracy-mirror-match.md). The fast-mode noise estimate at fast_hot holds A1's flicker noise as if the chopper did not move it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors agree, but the counts corrected by the first integrator's residual charge differ by +0.17 and +0.28 at tt and slow_cold against the project's goal of ±0.1 (doc/notes/agreement-corrected-count.md). All three stand in signoff/pending.
+Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at @@MISS@@, because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading moves by @@SHIFT@@ between 3.3 and 2.5 V at tt. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
 
 The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
 
