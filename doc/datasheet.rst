@@ -171,7 +171,7 @@ figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
 estimated wire loads and the front-end core extracted, and "model" means
 the real-number model fed by block runs of those schematics. "CI" is the
-run of ``make check`` in a fresh clone on the commit '@@COMMIT@@'. A row that is not met stands in
+run of ``make check`` in a fresh clone on the commit 'Pending: CI time of the last run, per stage'. A row that is not met stands in
 signoff/pending with its cause.
 
 .. list-table::
@@ -185,7 +185,7 @@ signoff/pending with its cause.
      - Run
    * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V (inaccuracy)
      - ±2.0 °C at 3σ
-     - @@INACC@@ (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
+     - -2.03 to +2.12 °C at tt (2.5, 3.3 and 3.6 V), -2.19 to +0.64 °C at slow_cold, -0.97 to +2.12 °C at fast_hot (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
      - model
      - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
@@ -414,7 +414,21 @@ supply read, over the 30 samples of each corner in the CI run (model).
      - Shift at 25 °C, mean (°C)
      - Shift, σ (°C)
      - Sensitivity (°C/V)
-@@SHIFTROWS@@
+   * - tt
+     - 2.5 V
+     - -0.102
+     - 0.049
+     - +0.13
+   * - slow_cold
+     - 2.5 V
+     - -0.141
+     - 0.044
+     - +0.18
+   * - fast_hot
+     - 3.6 V
+     - +0.043
+     - 0.033
+     - +0.14
 
 The shift comes mostly from A1's residual offset after chopping, which
 grows with the supply (doc/notes/biasamp-residual-high-vdd.md).
@@ -509,14 +523,16 @@ SWAP from the sequencer and DONE of the first fast result.
    convert bench, schematic with the front-end core extracted).
 
 The error after trim against temperature is drawn below from every
-model_accuracy run of the CI run, 30 samples at each corner.
+model_accuracy run of the CI run, 30 samples at each corner, one curve a
+sample and supply.
 
 .. figure:: escat_accuracy.png
    :alt: trimmed error of the model against temperature
 
    Trimmed error of the model in precise mode against temperature, 30
-   mismatch samples at each of tt, slow_cold and fast_hot (model_accuracy
-   in the CI run).
+   mismatch samples at each of tt, slow_cold and fast_hot, each trimmed at
+   25 °C and 3.3 V and read at the corner's supply, and at tt at 2.5, 3.3
+   and 3.6 V (model_accuracy in the CI run).
 
 The front-end core is shown below, drawn by ``make layout-picture``.
 

@@ -28,7 +28,7 @@ The table below gives every row of the specification and the figure that the las
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | @@INACC@@; **not met** | model |
+| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -2.03 to +2.12 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.19 to +0.64 °C at slow_cold, -0.97 to +2.12 °C at fast_hot, 30 samples each; **not met** | model |
 | Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0291, 0.0226 and 0.0528 °C at tt, slow_cold, fast_hot | model, thermal part from .noise |
 | Model against transistors (model_agreement) | ±2 counts | 0, 0 and +1 count; corrected counts -0.059, -0.045 and -0.023 (project goal ±0.1) | model against schematic |
 | Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.08, +0.16, +0.09 °C | schematic |
@@ -45,7 +45,7 @@ The table below gives every row of the specification and the figure that the las
 | Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0103, 0.0080 and 0.0092 °C | model |
 | Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
-Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at @@MISS@@, because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading moves by @@SHIFT@@ between 3.3 and 2.5 V at tt. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
+Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at every corner (below -2.0 °C at tt and slow_cold, above +2.0 °C at tt and fast_hot), because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.10 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.05 °C), about 0.13 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
 
 The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
 
@@ -135,14 +135,42 @@ Five faults are planted, each a patch applied to a copy. The beta multiplier wit
 Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, KLayout with its Python module, the IHP SG13G2 kit under PDK_ROOT and signoff are already installed there). Both install the Python packages that they use (pytest, numpy, matplotlib).
 
 - `make sim` draws and extracts the core, then runs the whole macro converting at the typical corner at 25 °C and prints the reading.
-- `make check` runs what CI runs: the Python tests, a print of signoff/pending, the layout and its extraction, then `signoff run` on each configuration.
+- `make check` runs what CI runs: the Python tests, a print of signoff/pending, the layout and its extraction, then `signoff run` on the core and crossed configurations side by side and on the whole macro after them, never more runs at once than cores.
 - `make layout`, `make extract` and `make layout-picture` draw the core, extract it, and redraw doc/escat_frontend_layout.png.
 - `make fit` refits the linearizer coefficients from the typical front-end sweep.
 - `make crossings` runs each block's shortest bench at the crossed corners, outside CI, and writes doc/crossings.rst.
 - `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
 - `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
-In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Datasheet curves from the CI run's conversion...') `.ci/run` took 62 min 56 s of wall time on 8 cores, against the 30 minutes that CI aims at (signoff/pending). The spec stage of signoff/escat.toml took 47.7 minutes, of which model_accuracy's 90 samples took about 20 (48 to 115 CPU-s a sample against the 10 s of the budget), and its faults took 15.0 minutes, most of it the three conversions under the missing-unit fault. The conversions took up to about 16 minutes with the rerun at fast_hot, -40 °C, against a 60-minute time-out. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy and fast-mode resolution rows, the corrected-count goal, the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS.
+In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Pending: CI time of the last run, per stage') `.ci/run` took 32 min 7 s of wall time on 8 cores, against the 30 minutes that CI aims at (ci_time in signoff/pending). signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
+
+| Stage | Wall time | Cores |
+|-------|-----------|-------|
+| Python tests, layout and extraction | 0.2 min | 1 |
+| escat_core and escat_crossed, side by side | 1.2 min | 6 and 2 |
+| spec stage of escat.toml | 22.2 min | 8 |
+| fault stage of escat.toml | 8.4 min | 2 a fault |
+| whole run | 32.1 min | |
+
+The runs of each bench took the times below in the same CI run, each the wall time of one single-threaded run with eight runs on the machine, and about 166 run-minutes in all. The conversion at fast_hot, -40 °C stopped on its first time grid and finished on the second (538 s in all), alone at the end of the spec stage, so it set that stage's time. The missing-unit fault's three conversions on the two cores that signoff gives each of the four faults set the fault stage.
+
+| Bench | Runs | Longest run | Run-minutes | Time-out |
+|-------|------|-------------|-------------|----------|
+| model_accuracy | 90 | 95 s | 48.7 | 15 min |
+| model_noise | 3 | 41 s | 1.9 | 10 min |
+| bias_amp_ac | 3 | 6 s | 0.2 | 30 min (signoff's default) |
+| bias_amp_offset | 20 | 56 s | 16.0 | 20 min |
+| headroom | 60 | 9 s | 6.0 | 3 min |
+| supply | 1 | 44 s | 0.7 | 10 min |
+| model_agreement | 3 | 251 s | 12.3 | 90 min |
+| convert | 9 | 538 s (two grids), 261 s otherwise | 41.2 | 60 min |
+| loops | 3 | 65 s | 3.1 | 10 min |
+| startup | 6 | 58 s | 4.4 | 10 min |
+| logic_bench, logic_flow | 2 | 138 s | 2.3 | 3 and 30 min |
+| faults: missing unit (convert), two start-up faults (startup), decimator (logic_bench) | 3, 12, 1 | 268 s | 21.7 | as above |
+| escat_core: headroom | 60 | 15 s | 6.8 | 10 min |
+
+A model_accuracy sample took 38.7 CPU-s on average at tt (three supplies), 31.7 s at slow_cold and 26.0 s at fast_hot in that run (the bench's cpu_s), and 38 to 47, 28 to 34 and 23 to 30 s alone (`signoff sim` of model_accuracy with mismatch samples), against the 10 s of the CI budget; A1's clocked residual run takes 7 to 12 s of it a supply (model_accuracy_cpu in signoff/pending).
 
 ## 8 Repository
 
