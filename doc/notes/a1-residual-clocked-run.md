@@ -64,6 +64,6 @@ A call costs about 1 CPU-s to read the cells, 0.5 to 1.6 CPU-s for the operating
 
 With two windows (three half cycles), the second slow_cold sample failed the settling check: its windows read 4.22 and 1.98 µV, because the first holds the step from the static offset of one chopper state to the chopped loop. A third window was added. Without mismatch at tt the first window is 0.47 µV off and the second 0.02 µV from the closed-loop start, and 3.2 µV and 0.01 µV from the held start.
 
-## Reset configuration against the running loop
+## 6 Reset configuration against the running loop
 
 The clocked run holds both DAC switches closed, as the comparator holds them in reset, so the DAC's edges play no part in it. In the transistor runs of model_agreement, traced with VR1 and VBEH saved, the mean input difference of A1 over the 128 cycles was 9.0 µV at tt and −7.5 µV at slow_cold, against 23.6 and −2.3 µV from this run without mismatch (doc/notes/agreement-corrected-count.md). The model therefore takes a residual that differs from the running loop's by about 15 µV at tt and 5 µV at slow_cold, about 0.03 and 0.01 count over 128 cycles. A clocked run with the DAC switching by a pattern (benches/switch_charge.py) costs about 277 CPU-s at tt, far beyond a model_accuracy sample, so the reset configuration stays.
