@@ -42,7 +42,7 @@ def fast_window():
 # Waveform
 # ----------------------------------------------------------------------------
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no waveform at {path}")
@@ -50,7 +50,7 @@ def read_wave(path):
     if not lines:
         raise WaveError(f"{path} is empty")
     header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if header[0] != "time" or missing:
         raise WaveError(f"{path} lacks the columns {['time'] if header[0] != 'time' else []}{missing}")
     try:

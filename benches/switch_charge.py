@@ -3,12 +3,11 @@
 # ============================================================================
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches.command_env import command_environment
-from benches import a1_residual, clocked_dac, model_params
+from benches import a1_residual, clocked_dac, convert_post, model_params
 from benches.convert_post import crossings
 
 CELLS = (*a1_residual.CELLS, "escat_comp", "escat_lshift_dn")
@@ -98,14 +97,10 @@ def deck(header, includes, temp):
 # ----------------------------------------------------------------------------
 
 def read_wave(path):
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 10 or lines[0] != ["time", *COLUMNS]:
-        raise SwitchError(f"{path} lacks the columns time {' '.join(COLUMNS)} or its rows")
     try:
-        data = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError:
-        raise SwitchError(f"{path} has a row that is not numbers") from None
-    return {name: data[:, k] for k, name in enumerate(("time", *COLUMNS))}
+        return convert_post.read_wave(path, COLUMNS)
+    except (OSError, convert_post.WaveError) as error:
+        raise SwitchError(str(error)) from None
 
 
 def change_charges(wave, inet_zero, inet_one):
