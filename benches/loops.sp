@@ -3,7 +3,7 @@
 * loops.sp  Phase margins of the three feedback amplifiers
 * ============================================================================
 
-.param swh=0 ch=1
+.param swh=0 ch=1 bs=1
 
 * ----------------------------------------------------------------------------
 * Supplies and static controls
@@ -13,6 +13,8 @@ Vswh   swh    0  {vdd*swh}
 Vswhb  swhb   0  {vdd*(1-swh)}
 Vch    ch     0  {vdd*ch}
 Vchb   chb    0  {vdd*(1-ch)}
+Vbsh   bsh    0  {vdd*bs}
+Vbshb  bshb   0  {vdd*(1-bs)}
 Vrun   run    0  0
 Vrunb  runb   0  {vdd}
 
@@ -20,12 +22,14 @@ Vrunb  runb   0  {vdd}
 * I_P loop, broken between A1 and the mirror gates
 * ----------------------------------------------------------------------------
 * Voltage injection in one copy and current injection in the other give the
-* loop gain without assuming that A1's output impedance is low.
+* loop gain without assuming that A1's output impedance is low. Iinji drives
+* the load side, and A1 takes i(Vinji) of it, so the current return ratio is
+* i/(1 - i).
 
 * voltage injection
 xa1v    vdd 0 vr1v vbehv aov ibv ch chb                escat_biasamp
 Vinjv   vgv aov dc 0 ac 1
-xfev    vdd 0 vgv swh swhb vdd 0 vbehv vr1v xv         escat_frontend
+xfev    vdd 0 vgv swh swhb bsh bshb vbehv vr1v xv         escat_frontend
 xbiasv  vdd 0 ibv ib2v ibiv vrefv                      escat_bias
 xint1v  vdd 0 vbehv xv outv vrefv ib2v run runb        escat_int1
 Lholdv  outv xv 1G                                     $ A2 follows V_BEH onto X at DC, open at the loop frequencies
@@ -35,7 +39,7 @@ xmliv   ibiv ibiv 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xa1i    vdd 0 vr1i vbehi aoi ibi ch chb                escat_biasamp
 Vinji   vgi aoi dc 0
 Iinji   0 vgi dc 0 ac 1
-xfei    vdd 0 vgi swh swhb vdd 0 vbehi vr1i xi         escat_frontend
+xfei    vdd 0 vgi swh swhb bsh bshb vbehi vr1i xi         escat_frontend
 xbiasi  vdd 0 ibi ib2i ibii vrefi                      escat_bias
 xint1i  vdd 0 vbehi xi outi vrefi ib2i run runb        escat_int1
 Lholdi  outi xi 1G
@@ -92,39 +96,32 @@ Lfb2    out2 vs3 1G
 save aov vgv vinji#branch x2 xg vs3 vg3
 
 * ----------------------------------------------------------------------------
-* I_P loop in every swap and chopper state, Middlebrook double injection
+* I_P loop in every swap, chopper and BS state, Middlebrook double injection
 * ----------------------------------------------------------------------------
-let pm_list = vector(4)
+let pm_list = vector(8)
 let k = 0
-foreach state 0 1 2 3
-  if $state = 0
-    alterparam swh=0
-    alterparam ch=1
+foreach bs_state 1 0
+  foreach ch_state 1 0
+    foreach swh_state 0 1
+      alterparam bs=$bs_state
+      alterparam ch=$ch_state
+      alterparam swh=$swh_state
+      reset
+      ac dec 20 10 100Meg
+      let tv   = -v(aov)/v(vgv)
+      let iy   = vinji#branch
+      let ti   = iy/(1 - iy)
+      let tl   = (tv*ti - 1)/(tv + ti + 2)
+      let tmag = db(tl)
+      let tph  = 180/pi*cph(tl)
+      meas ac fc  when tmag=0 fall=1
+      meas ac phc find tph when tmag=0 fall=1
+      let pm_list[k] = 180 + phc
+      echo "I_P loop bs=$bs_state ch=$ch_state swh=$swh_state"
+      print fc pm_list[k]
+      let k = k + 1
+    end
   end
-  if $state = 1
-    alterparam swh=1
-    alterparam ch=1
-  end
-  if $state = 2
-    alterparam swh=0
-    alterparam ch=0
-  end
-  if $state = 3
-    alterparam swh=1
-    alterparam ch=0
-  end
-  reset
-  ac dec 20 10 100Meg
-  let tv   = -v(aov)/v(vgv)
-  let iy   = vinji#branch
-  let ti   = -iy/(1 - iy)
-  let tl   = (tv*ti - 1)/(tv + ti + 2)
-  let tmag = db(tl)
-  let tph  = 180/pi*cph(tl)
-  meas ac fc  when tmag=0 fall=1
-  meas ac phc find tph when tmag=0 fall=1
-  let pm_list[k] = 180 + phc
-  let k = k + 1
 end
 let frontend_pm_deg = vecmin(pm_list)
 print frontend_pm_deg
