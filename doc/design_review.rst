@@ -254,8 +254,8 @@ The release with the model, the logic and the drawn core was reviewed in the sam
 ran the whole CI with the time of every run, the 90 model_accuracy samples were decoded again from
 their words under three trims, and each sample's trimmed error was regressed on its block parameters.
 Cases 32 to 39 come from that review, cases 40 to 44 from a second reading of the plan as changed for
-them, and case 45 from the review's own CI run. Rows that change the mirror, A1 or the core are not
-built yet and stand in ``signoff/pending``.
+them, case 45 from the review's own CI run and case 46 from a double-injection run of the I_P loop.
+Rows that change the mirror, A1 or the core are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +342,8 @@ built yet and stand in ``signoff/pending``.
        residual in the circuit is to come down below 20 µV, which is not built yet.
      - inaccuracy row with the trim at 3.3 V; bias_amp_offset row
    * - 42
-     - Four times the mirror gate area loads A1 with about 9.5 pF, which could take the I_P
-       loop's phase margin to 42 to 53°.
+     - Four times the mirror gate area loads A1 with about 9.5 pF, which moves A1's output
+       pole, the second pole of the I_P loop, down about fourfold.
      - serious
      - A1 is recompensated with the new mirror, and loops, startup and the limit-cycle
        crossing are run again on the redrawn core. Not built yet.
@@ -369,3 +369,9 @@ built yet and stand in ``signoff/pending``.
      - serious
      - Every layout build runs with a temporary folder of its own inside its build folder.
      - the fault stage of CI
+   * - 46
+     - The loops bench took the I_P loop's current return ratio with the wrong sign and read
+       74° for a loop of 22 to 26°.
+     - serious
+     - Sign corrected. XRZ 200 kΩ and XCC 1.2 pF put A1's zero in the left half plane.
+     - frontend_loop_phase_margin, tests/test_loop_probe.py

@@ -46,8 +46,13 @@ XM6    OUT   IB    VDD   VDD sg13_hv_pmos w=4u  l=4u  as=1.6p ad=1.6p ps=8.8u  p
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-XRZ    LO    CZ    VSS   rppd w=0.5u l=20u                                              $ 10 kOhm zero
-XCC    CZ    OUT   cap_cmim w=20u l=20u                                                   $ 0.6 pF
+* The mirror gates load OUT with about 2.5 pF, which puts XM5's pole below
+* 1 MHz. XCC holds the crossover near 0.4 MHz, and XRZ is well above the 60
+* to 80 kOhm of 1/gm of XM5, so the zero lies in the left half plane. XRZ
+* sits on the OUT side because on the LO side its dead-end node stopped the
+* operating point of the open-loop gain bench at tt.
+XCC    LO    CZ    cap_cmim w=28.3u l=28.3u                                               $ 1.2 pF
+XRZ    CZ    OUT   VSS   rppd w=0.5u l=385u                                             $ 200 kOhm
 
 * ----------------------------------------------------------------------------
 * Wire loads

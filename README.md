@@ -53,7 +53,7 @@ The conversion rows use benches/convert.sp, which ramps the supplies with reset 
 
 The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs (doc/notes/conversion-hot-readout.md). CH's t_high − t_low is 55.5 ns at slow_cold, 125 °C, over the 50 ns that the plan holds (doc/notes/chopper-duty-hot.md).
 
-Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep still finds no operating point at ff, 125 °C, 3.6 V with the passives at wcs, and stands in signoff/pending.
+Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep, which found no operating point at ff, 125 °C, 3.6 V with the passives at wcs before A1 was recompensated, finished there in the latest run of the crossings.
 
 ## 3 Pins
 
