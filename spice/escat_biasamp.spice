@@ -48,11 +48,14 @@ XM6    OUT   IB    VDD   VDD sg13_hv_pmos w=4u  l=4u  as=1.6p ad=1.6p ps=8.8u  p
 * ----------------------------------------------------------------------------
 * The mirror gates load OUT with about 2.5 pF, which puts XM5's pole below
 * 1 MHz. XCC holds the crossover near 0.4 MHz, and XRZ is well above the 60
-* to 80 kOhm of 1/gm of XM5, so the zero lies in the left half plane. XRZ
-* sits on the OUT side because on the LO side its dead-end node stopped the
-* operating point of the open-loop gain bench at tt.
+* to 80 kOhm of 1/gm of XM5, so the zero lies in the left half plane.
+* XRZ is four units on the OUT side. One 385 um device there, or on the LO
+* side, stopped the operating point of some DC benches.
 XCC    LO    CZ    cap_cmim w=28.3u l=28.3u                                               $ 1.2 pF
-XRZ    CZ    OUT   VSS   rppd w=0.5u l=385u                                             $ 200 kOhm
+XRZ1   CZ    RZ1   VSS   rppd w=0.5u l=96u                                              $ 200 kOhm in four units
+XRZ2   RZ1   RZ2   VSS   rppd w=0.5u l=96u
+XRZ3   RZ2   RZ3   VSS   rppd w=0.5u l=96u
+XRZ4   RZ3   OUT   VSS   rppd w=0.5u l=96u
 
 * ----------------------------------------------------------------------------
 * Wire loads
