@@ -93,7 +93,7 @@ layout-picture:
 .PHONY: plots
 
 # Run folders of the last signoff run of signoff/escat.toml
-PLOT_CONVERT  ?= build/signoff/escat/spec/convert/tt_temp_25.0
+PLOT_CONVERT  ?= build/signoff/escat/spec/convert/tt_temp_25
 PLOT_ACCURACY ?= build/signoff/escat/spec/model_accuracy
 
 plots: $(SETUP)

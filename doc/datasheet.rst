@@ -128,7 +128,7 @@ The macro is specified under the conditions below.
 CLK high and low times must differ by at most 50 ns (0.5 % of the period),
 because CLK's level is A1's chopper state and A1's residual offset is its
 raw offset times (t_high − t_low)/T. The offset row was simulated with a
-CLK of exactly 50 %, so a CLK at the limit adds its 50 ns to the 12 to
+CLK of exactly 50 %, so a CLK at the limit adds its 50 ns to the 12.2 to
 55.5 ns that the chopper path itself gave in the CI conversions.
 
 Every figure in section 4 was simulated at the three corners below, each
@@ -171,7 +171,7 @@ figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
 estimated wire loads and the front-end core extracted, and "model" means
 the real-number model fed by block runs of those schematics. "CI" is the
-run of ``make check`` in a fresh clone on the commit 'Pending: CI time of the last run, per stage'. A row that is not met stands in
+run of ``make check`` in a fresh clone on the commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg'. A row that is not met stands in
 signoff/pending with its cause.
 
 .. list-table::
@@ -185,22 +185,22 @@ signoff/pending with its cause.
      - Run
    * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V (inaccuracy)
      - ±2.0 °C at 3σ
-     - -2.03 to +2.12 °C at tt (2.5, 3.3 and 3.6 V), -2.19 to +0.64 °C at slow_cold, -0.97 to +2.12 °C at fast_hot (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
+     - -2.01 to +2.05 °C at tt (2.5, 3.3 and 3.6 V), -2.15 to +0.63 °C at slow_cold, -1.05 to +2.12 °C at fast_hot (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
      - model
      - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
      - at most 0.1 °C rms
-     - 0.0291 °C at tt, 0.0226 °C at slow_cold, 0.0528 °C at fast_hot
+     - 0.0323 °C at tt, 0.0212 °C at slow_cold, 0.0506 °C at fast_hot
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Bias amplifier DC gain (bias_amp_gain)
      - at least 70 dB
-     - 111.5 to 117.4 dB
+     - 111.4 to 116.6 dB
      - schematic
      - CI, bias_amp_ac at tt, slow_cold, fast_hot
    * - Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset)
      - ±50 µV at 3σ of 20 runs
-     - -12.7 to +7.2 µV (mean ± 3σ)
+     - -9.3 to +11.5 µV (mean ± 3σ)
      - schematic
      - CI, bias_amp_offset at slow_cold, 20 samples
    * - Headroom of the front-end current sources at 2.5 V (headroom)
@@ -215,27 +215,27 @@ signoff/pending with its cause.
      - CI, supply at tt
    * - Model against transistors, counts over 128 cycles (model_agreement)
      - ±2 counts
-     - 0 at tt, 0 at slow_cold, +1 at fast_hot (corrected counts -0.059, -0.045, -0.023 against the project's ±0.1)
+     - 0 at tt, 0 at slow_cold, 0 at fast_hot (corrected counts -0.063, -0.071, -0.020 against the project's ±0.1)
      - model against schematic
      - CI, model_agreement
    * - Untrimmed reading at tt (conversion_tt)
      - ±1.0 °C at -40, 25, 125 °C
-     - +0.08, +0.16, +0.09 °C
+     - +0.17, +0.09, +0.09 °C
      - schematic
      - CI, convert at tt
    * - Reading against the front end's own reading (conversion)
      - ±1.0 °C at -40, 25, 125 °C, every corner
-     - -0.40 to -0.01 °C in nine runs
+     - -0.357 to -0.015 °C in nine runs
      - schematic
      - CI, convert at every corner (4.1)
    * - I_P loop phase margin (frontend_loop_phase_margin)
      - at least 45°
-     - 73.6 to 74.5°
+     - 65.9 to 73.3°, worst of the eight swap, chopper and BS states
      - schematic
      - CI, loops at tt, slow_cold, fast_hot
    * - A2 phase margin (integrator1_phase_margin)
      - at least 45°
-     - 67.6 to 71.0°
+     - 67.7 to 71.0°
      - schematic
      - CI, loops
    * - int2 phase margin (integrator2_phase_margin)
@@ -250,7 +250,7 @@ signoff/pending with its cause.
      - CI, startup at 2.5 and 3.6 V, every corner
    * - I_PTAT start-up (frontend_startup)
      - at most 200 µs
-     - 10 to 20 µs
+     - 0 to 20 µs, in whole 10 µs cycles
      - schematic
      - CI, startup at 2.5 and 3.6 V, every corner
    * - Self-checking decimator bench, both ranges (logic_bench)
@@ -280,7 +280,7 @@ signoff/pending with its cause.
      - CI, logic_flow
    * - Precise-mode resolution, stretch (resolution_precise)
      - at most 0.02 °C rms
-     - 0.0103 °C at tt, 0.0080 °C at slow_cold, 0.0092 °C at fast_hot
+     - 0.0099 °C at tt, 0.0086 °C at slow_cold, 0.0108 °C at fast_hot
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Inaccuracy after trim, stretch (inaccuracy_stretch)
@@ -327,74 +327,73 @@ hold at tt.
      - OUT1 swing (V)
    * - tt
      - -40
-     - 5,030,656
-     - 0.29985
-     - +0.08
-     - -0.11
-     - 0.45
+     - 5,037,312
+     - 0.30025
+     - +0.17
+     - -0.08
+     - 0.44
    * - tt
      - 25
-     - 8,720,896
-     - 0.51981
-     - +0.16
-     - -0.06
-     - 0.55
+     - 8,717,824
+     - 0.51962
+     - +0.09
+     - -0.12
+     - 0.52
    * - tt
      - 125
      - 12,069,120
      - 0.71938
      - +0.09
-     - -0.24
-     - 0.67
+     - -0.26
+     - 0.68
    * - slow_cold
      - -40
-     - 4,970,496
-     - 0.29627
-     - -0.75
-     - -0.01
+     - 4,965,888
+     - 0.29599
+     - -0.81
+     - -0.09
      - 0.37
    * - slow_cold
      - 25
      - 8,662,272
      - 0.51631
      - -1.15
-     - -0.01
-     - 0.39
+     - -0.02
+     - 0.44
    * - slow_cold
      - 125
-     - 12,002,048
-     - 0.71538
-     - -2.55
-     - -0.40
+     - 12,003,328
+     - 0.71545
+     - -2.50
+     - -0.36
      - 0.58
    * - fast_hot
      - -40
-     - 5,060,608
-     - 0.30164
-     - +0.50
-     - -0.18
+     - 5,070,080
+     - 0.30220
+     - +0.63
+     - -0.14
      - 0.60
    * - fast_hot
      - 25
      - 8,753,664
      - 0.52176
      - +0.90
-     - -0.15
+     - -0.19
      - 0.81
    * - fast_hot
      - 125
      - 12,110,336
      - 0.72183
      - +1.73
-     - -0.14
+     - -0.15
      - 1.02
 
-ngspice stopped the run at fast_hot, -40 °C with "timestep too small" on
-the rising CLK edge at 1015 µs, as it did before the CI run. The bench
-then ran the whole conversion again from the supply ramp on another time
-grid, which finished (doc/notes/convert-logic-in-loop.md). In every run
-DONE rose on edge 127, the word that the fast window makes of the sampled
-bits equalled DOUT, and μ stayed between 0.296 and 0.722.
+Every run finished on its first time grid. A run that ngspice stops on a
+clock edge is started again by the bench from the supply ramp on another
+time grid (doc/notes/convert-logic-in-loop.md). In every run DONE rose on
+edge 127, the word that the fast window makes of the sampled bits equalled
+DOUT, and μ stayed between 0.296 and 0.722.
 
 4.2 Trim and supply
 -------------------
@@ -416,19 +415,19 @@ supply read, over the 30 samples of each corner in the CI run (model).
      - Sensitivity (°C/V)
    * - tt
      - 2.5 V
-     - -0.102
-     - 0.049
-     - +0.13
+     - -0.114
+     - 0.032
+     - +0.14
    * - slow_cold
      - 2.5 V
-     - -0.141
-     - 0.044
-     - +0.18
+     - -0.131
+     - 0.055
+     - +0.16
    * - fast_hot
      - 3.6 V
-     - +0.043
-     - 0.033
-     - +0.14
+     - +0.012
+     - 0.045
+     - +0.04
 
 The shift comes mostly from A1's residual offset after chopping, which
 grows with the supply (doc/notes/biasamp-residual-high-vdd.md).
@@ -519,8 +518,8 @@ SWAP from the sequencer and DONE of the first fast result.
 .. figure:: escat_conversion.png
    :alt: integrator outputs, bitstream, SWAP and DONE of one conversion
 
-   Conversion at tt, 25 °C with escat_dig in the loop (signoff sim of the
-   convert bench, schematic with the front-end core extracted).
+   Conversion at tt, 25 °C with escat_dig in the loop (convert bench in the
+   CI run, schematic with the front-end core extracted).
 
 The error after trim against temperature is drawn below from every
 model_accuracy run of the CI run, 30 samples at each corner, one curve a

@@ -28,30 +28,30 @@ The table below gives every row of the specification and the figure that the las
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -2.03 to +2.12 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.19 to +0.64 °C at slow_cold, -0.97 to +2.12 °C at fast_hot, 30 samples each; **not met** | model |
-| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0291, 0.0226 and 0.0528 °C at tt, slow_cold, fast_hot | model, thermal part from .noise |
-| Model against transistors (model_agreement) | ±2 counts | 0, 0 and +1 count; corrected counts -0.059, -0.045 and -0.023 (project goal ±0.1) | model against schematic |
-| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.08, +0.16, +0.09 °C | schematic |
-| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.40 to -0.01 °C in nine runs | schematic |
+| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -2.01 to +2.05 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.15 to +0.63 °C at slow_cold, -1.05 to +2.12 °C at fast_hot, 30 samples each; **not met** | model |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0323, 0.0212 and 0.0506 °C at tt, slow_cold, fast_hot | model, thermal part from .noise |
+| Model against transistors (model_agreement) | ±2 counts | 0, 0 and 0 counts; corrected counts -0.063, -0.071 and -0.020 (project goal ±0.1) | model against schematic |
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.17, +0.09, +0.09 °C | schematic |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.357 to -0.015 °C in nine runs | schematic |
 | Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic |
-| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.5 to 117.4 dB | schematic |
-| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -12.7 to +7.2 µV (mean ± 3σ) | schematic |
+| Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.4 to 116.6 dB | schematic |
+| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -9.3 to +11.5 µV (mean ± 3σ) | schematic |
 | Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 191.8 to 430.7 mV in 60 of 60 runs, in both configurations | extracted |
-| Loop phase margins (I_P loop, A2, int2) | at least 45° | 73.6 to 74.5°, 67.6 to 71.0°, 90.8 to 92.4° | schematic |
-| Bias and I_PTAT start-up | at most 200 µs | 10 to 20 µs | schematic |
+| Loop phase margins (I_P loop, A2, int2) | at least 45° | 65.9 to 73.3°, 67.7 to 71.0°, 90.8 to 92.4° | schematic |
+| Bias and I_PTAT start-up | at most 200 µs | bias 10 to 20 µs, I_PTAT 0 to 20 µs, read in whole 10 µs cycles | schematic |
 | Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0, 0 | logic in Icarus |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7997.98 ns, 0.132 ns | routed logic |
 | Violations after detailed routing (logic_route) | 0 | 0 | routed logic |
-| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0103, 0.0080 and 0.0092 °C | model |
+| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0099, 0.0086 and 0.0108 °C | model |
 | Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
-Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at every corner (below -2.0 °C at tt and slow_cold, above +2.0 °C at tt and fast_hot), because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.10 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.05 °C), about 0.13 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
+Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at every corner (below -2.0 °C at tt and slow_cold, above +2.0 °C at tt and fast_hot), because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.11 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.03 °C), about 0.14 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
 
 The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
 
-The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset and runs the whole macro with escat_dig in the loop through ngspice's d_cosim, so SWAP comes from the sequencer and the reading is the decimator's first fast word (DONE on edge 127). The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run under the same window (readout_error_c). ngspice stopped the run at fast_hot, -40 °C on a clock edge, and benches/convert_run.py ran it again from the supply ramp on another time grid, which finished (doc/notes/convert-logic-in-loop.md).
+The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset and runs the whole macro with escat_dig in the loop through ngspice's d_cosim, so SWAP comes from the sequencer and the reading is the decimator's first fast word (DONE on edge 127). The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run under the same window (readout_error_c). When ngspice stops a run on a clock edge, benches/convert_run.py runs it again from the supply ramp on another time grid (doc/notes/convert-logic-in-loop.md). Every conversion of the last CI run finished on its first grid.
 
-The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs (doc/notes/conversion-hot-readout.md). CH's t_high − t_low is 55.5 ns at slow_cold, 125 °C, over the 50 ns that the plan holds (doc/notes/chopper-duty-hot.md).
+The conversion at slow_cold, 125 °C read -1.20 °C from the front end's own reading until the DAC switch lines were given pull-ups a quarter as strong as their pull-downs (doc/notes/conversion-hot-readout.md). CH's t_high − t_low is 55.5 ns at slow_cold, 125 °C in the last CI run, over the 50 ns that the plan holds (doc/notes/chopper-duty-hot.md).
 
 Every block's shortest bench was also run once, outside CI, at four crossings of supply, process, temperature and passives (`make crossings`, doc/crossings.rst). Three cases failed there and were mended: the bias amplifier bench's operating point (the first integrator's reset no longer loads V_BE), a limit cycle of the I_P loop after a fast ramp at ss, -40 °C, 3.6 V (the front end's start-up pull-down is 20 µm long), and the supply bench's operating point (it now starts from a supply ramp). The front end's DC sweep, which found no operating point at ff, 125 °C, 3.6 V with the passives at wcs before A1 was recompensated, finished there in the latest run of the crossings.
 
@@ -124,7 +124,7 @@ The benches are listed below.
 | logic_bench | benches/logic_bench.py (command) runs benches/logic_bench.sv in Icarus | failures, unknown_outputs |
 | logic_flow | benches/logic_flow.py (command) runs flow/escat_dig/run.sh | setup_slack_ns, hold_slack_ns, route_violations |
 
-The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
+The loops bench breaks the I_P loop between A1 and the mirror gates and takes its gain from voltage injection in one copy and current injection in another, in every swap, chopper and BS state; tests/test_loop_probe.py runs the same probe and expressions on a loop of known gain (doc/notes/ip-loop-phase-margin.md). The start-up figures are printed only when the final R1a drop lies within 5 % of NF·(kT/q)·ln 7 at the run's temperature, the bias current lies between 0.4 and 2.0 µA and the chopper runs. A copy with A1's bias removed printed nothing at tt, 2.5 V, on the bench as first gated. The headroom command steps one transient through every swap, BS and chopper state, judges a state only when the I_P loop regulates and VG has settled, and starts again on another supply ramp when ngspice stops (doc/notes/headroom-bench-stops.md).
 
 The modulator model (model/escat_modulator.sv) is written in the loop's own quantities. For each swap and chopper state it takes V_BEH, the low-branch R1 drop, R1 as a large-signal ratio and the DAC unit current over the low-branch unit current (k), with R2 as a large-signal ratio, A2's gain and offset, C1, VREF, int2's time constant and zero and the limits of both integrators. The current into X is b·k·ΔV/R1 or a·k·ΔV/R1 less R2's current at X, and each interval between clock edges is integrated in closed form. benches/model_params.py takes these values from DC runs with the I_P loop opened at the mirror gate (VG driven, A1 nulled), at the point where the R1 drop meets A1's offset in each chopper state (doc/notes/model-params-operating-point.md). A1's residual after chopping comes from a short clocked run of A1 in the front end at each supply (benches/a1_residual.py, doc/notes/a1-residual-clocked-run.md). model_accuracy trims every sample once, at 25 °C and 3.3 V, and reads it from -40 to 125 °C at the corner's supply, and at tt at 2.5, 3.3 and 3.6 V. model_noise applies A1's share of the noise with the chopper's sign every half cycle and the DAC's share only on BS = 0 cycles (doc/notes/noise-estimate-chopper.md).
 
@@ -142,35 +142,35 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
 - `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
-In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Pending: CI time of the last run, per stage') `.ci/run` took 32 min 7 s of wall time on 8 cores, against the 30 minutes that CI aims at (ci_time in signoff/pending). signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
+In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg') `.ci/run` took 20 min 2 s of wall time on 8 cores, within the 30 minutes that CI aims at. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
 
 | Stage | Wall time | Cores |
 |-------|-----------|-------|
 | Python tests, layout and extraction | 0.2 min | 1 |
-| escat_core and escat_crossed, side by side | 1.2 min | 6 and 2 |
-| spec stage of escat.toml | 22.2 min | 8 |
-| fault stage of escat.toml | 8.4 min | 2 a fault |
-| whole run | 32.1 min | |
+| escat_core and escat_crossed, side by side | 1.0 min | 6 and 2 |
+| spec stage of escat.toml | 13.4 min | 8 |
+| fault stage of escat.toml | 5.4 min | 2 a fault |
+| whole run | 20.0 min | |
 
-The runs of each bench took the times below in the same CI run, each the wall time of one single-threaded run with eight runs on the machine, and about 166 run-minutes in all. The conversion at fast_hot, -40 °C stopped on its first time grid and finished on the second (538 s in all), alone at the end of the spec stage, so it set that stage's time. The missing-unit fault's three conversions on the two cores that signoff gives each of the four faults set the fault stage.
+The runs of each bench took the times below in the same CI run, each the wall time of one single-threaded run with eight runs on the machine, and about 120 run-minutes in all. The spec stage kept the eight cores close to full (100 run-minutes in 13.4 minutes), and every conversion finished on its first time grid. The missing-unit fault's three conversions on the two cores that signoff gives each of the four faults set the fault stage. The CI run before this one took 32 min 7 s and about 166 run-minutes on the same benches, with one conversion run on two grids. The benches of `make crossings` also took about half the CPU time of their earlier record, so much of the difference comes from the machine, and the time-outs below were left as they were.
 
 | Bench | Runs | Longest run | Run-minutes | Time-out |
 |-------|------|-------------|-------------|----------|
-| model_accuracy | 90 | 95 s | 48.7 | 15 min |
-| model_noise | 3 | 41 s | 1.9 | 10 min |
-| bias_amp_ac | 3 | 6 s | 0.2 | 30 min (signoff's default) |
-| bias_amp_offset | 20 | 56 s | 16.0 | 20 min |
-| headroom | 60 | 9 s | 6.0 | 3 min |
-| supply | 1 | 44 s | 0.7 | 10 min |
-| model_agreement | 3 | 251 s | 12.3 | 90 min |
-| convert | 9 | 538 s (two grids), 261 s otherwise | 41.2 | 60 min |
-| loops | 3 | 65 s | 3.1 | 10 min |
-| startup | 6 | 58 s | 4.4 | 10 min |
-| logic_bench, logic_flow | 2 | 138 s | 2.3 | 3 and 30 min |
-| faults: missing unit (convert), two start-up faults (startup), decimator (logic_bench) | 3, 12, 1 | 268 s | 21.7 | as above |
-| escat_core: headroom | 60 | 15 s | 6.8 | 10 min |
+| model_accuracy | 90 | 52 s | 36.4 | 15 min |
+| model_noise | 3 | 31 s | 1.3 | 10 min |
+| bias_amp_ac | 3 | 5 s | 0.2 | 30 min (signoff's default) |
+| bias_amp_offset | 20 | 51 s | 14.6 | 20 min |
+| headroom | 60 | 8 s | 4.7 | 3 min |
+| supply | 1 | 34 s | 0.6 | 10 min |
+| model_agreement | 3 | 163 s | 7.9 | 90 min |
+| convert | 9 | 195 s | 25.1 | 60 min |
+| loops | 3 | 98 s | 4.3 | 10 min |
+| startup | 6 | 43 s | 3.3 | 10 min |
+| logic_bench, logic_flow | 2 | 102 s | 1.7 | 3 and 30 min |
+| faults: missing unit (convert), two start-up faults (startup), decimator (logic_bench) | 3, 12, 1 | 172 s | 14.7 | as above |
+| escat_core: headroom | 60 | 14 s | 5.2 | 10 min |
 
-A model_accuracy sample took 38.7 CPU-s on average at tt (three supplies), 31.7 s at slow_cold and 26.0 s at fast_hot in that run (the bench's cpu_s), and 38 to 47, 28 to 34 and 23 to 30 s alone (`signoff sim` of model_accuracy with mismatch samples), against the 10 s of the CI budget; A1's clocked residual run takes 7 to 12 s of it a supply (model_accuracy_cpu in signoff/pending).
+A model_accuracy sample took 30.6 CPU-s on average at tt (three supplies), 21.6 s at slow_cold and 19.8 s at fast_hot in that run (the bench's cpu_s), against the 10 s of the CI budget. In the `signoff sim` runs recorded in doc/notes/a1-residual-clocked-run.md, A1's clocked residual run took 7 to 12 s of a sample a supply (model_accuracy_cpu in signoff/pending).
 
 ## 8 Repository
 
