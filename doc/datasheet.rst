@@ -190,7 +190,7 @@ signoff/pending with its cause.
      - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
      - at most 0.1 °C rms
-     - 0.0323 °C at tt, 0.0212 °C at slow_cold, 0.0506 °C at fast_hot
+     - 0.0323 °C at tt, 0.0212 °C at slow_cold, 0.0506 °C at fast_hot, the rms of 24 consecutive fast words (31 ms) about their mean at each of five temperatures. Slower drift is not included.
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Bias amplifier DC gain (bias_amp_gain)
@@ -280,7 +280,7 @@ signoff/pending with its cause.
      - CI, logic_flow
    * - Precise-mode resolution, stretch (resolution_precise)
      - at most 0.02 °C rms
-     - 0.0099 °C at tt, 0.0086 °C at slow_cold, 0.0108 °C at fast_hot
+     - 0.0099 °C at tt, 0.0086 °C at slow_cold, 0.0108 °C at fast_hot, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures. Slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only.
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Inaccuracy after trim, stretch (inaccuracy_stretch)

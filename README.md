@@ -29,7 +29,7 @@ The table below gives every row of the specification and the figure that the las
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
 | Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -2.01 to +2.05 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.15 to +0.63 °C at slow_cold, -1.05 to +2.12 °C at fast_hot, 30 samples each; **not met** | model |
-| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0323, 0.0212 and 0.0506 °C at tt, slow_cold, fast_hot | model, thermal part from .noise |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0323, 0.0212 and 0.0506 °C at tt, slow_cold, fast_hot, the rms of 24 consecutive fast words about their mean at each of five temperatures; slower drift is not included | model, thermal part from .noise |
 | Model against transistors (model_agreement) | ±2 counts | 0, 0 and 0 counts; corrected counts -0.063, -0.071 and -0.020 (project goal ±0.1) | model against schematic |
 | Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.17, +0.09, +0.09 °C | schematic |
 | Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.357 to -0.015 °C in nine runs | schematic |
@@ -42,7 +42,7 @@ The table below gives every row of the specification and the figure that the las
 | Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0, 0 | logic in Icarus |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7997.98 ns, 0.132 ns | routed logic |
 | Violations after detailed routing (logic_route) | 0 | 0 | routed logic |
-| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0099, 0.0086 and 0.0108 °C | model |
+| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0099, 0.0086 and 0.0108 °C, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures; slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only | model |
 | Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
 Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at every corner (below -2.0 °C at tt and slow_cold, above +2.0 °C at tt and fast_hot), because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.11 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.03 °C), about 0.14 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
