@@ -29,7 +29,7 @@ Vrunb  runb   0  {vdd}
 * voltage injection
 xa1v    vdd 0 vr1v vbehv aov ibv ch chb                escat_biasamp
 Vinjv   vgv aov dc 0 ac 1
-xfev    vdd 0 vgv swh swhb bsh bshb vbehv vr1v xv         escat_frontend
+xfev    vdd 0 vgv swh swhb bsh bshb vbehv vr1v xv      escat_frontend
 xbiasv  vdd 0 ibv ib2v ibiv vrefv                      escat_bias
 xint1v  vdd 0 vbehv xv outv vrefv ib2v run runb        escat_int1
 Lholdv  outv xv 1G                                     $ A2 follows V_BEH onto X at DC, open at the loop frequencies
@@ -39,7 +39,7 @@ xmliv   ibiv ibiv 0 0 sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xa1i    vdd 0 vr1i vbehi aoi ibi ch chb                escat_biasamp
 Vinji   vgi aoi dc 0
 Iinji   0 vgi dc 0 ac 1
-xfei    vdd 0 vgi swh swhb bsh bshb vbehi vr1i xi         escat_frontend
+xfei    vdd 0 vgi swh swhb bsh bshb vbehi vr1i xi      escat_frontend
 xbiasi  vdd 0 ibi ib2i ibii vrefi                      escat_bias
 xint1i  vdd 0 vbehi xi outi vrefi ib2i run runb        escat_int1
 Lholdi  outi xi 1G
