@@ -48,6 +48,8 @@ save v(xfe.ta) v(xfe.ba) v(vdd) v(celsius) i(Vib2)
 * Each case ends 300 us after its supply is back at full value. The ramps
 * end before their dip would start. The 1 ms ramp takes steps of at most
 * 1 us, because with 2 us the slow_cold run stopped at the front end's PC9.
+* The 100 ms ramp takes 5 us, because with 10 us ngspice stopped at the
+* dumper npn while VDD was below about 1 V.
 let ramps = vector(4)
 let dips  = vector(4)
 let stops = vector(4)
@@ -63,7 +65,7 @@ let steps[1] = 1u
 let ramps[2] = 100m
 let dips[2]  = 100.3m
 let stops[2] = 100.3m
-let steps[2] = 10u
+let steps[2] = 5u
 let ramps[3] = 10u
 let dips[3]  = 310u
 let stops[3] = 730u

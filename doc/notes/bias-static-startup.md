@@ -22,3 +22,14 @@ Without any start-up the core needs none at fast_hot, where the start-up bench c
 The earlier capacitor start-up was run in the same deck before it was replaced, at slow_cold, 2.5 V and fast_hot, 3.6 V. It started in all four cases at both corners, so no failure of it was seen, and the change rests on the size of its kick against leakage, not on a failed run.
 
 The limit cycle at slow_cold, 3.6 V was traced to the front end's start-up and mended there (doc/notes/frontend-startup-limit-cycle.md).
+
+With A1 recompensated (XCC 1.2 pF, XRZ 200 kΩ, doc/notes/ip-loop-phase-margin.md), the 100 ms ramp at tt, 3.6 V stopped with "timestep too small" at the dumper npn at 19.9 ms, with VDD near 0.72 V, where the deck with the old compensation had finished, and slow_cold, 2.5 V still stopped at 40.6 ms. With the 100 ms ramp's steps held to 5 µs in place of 10 µs, every case finished at all six corners. The bench is now listed in signoff/escat.toml as a design bench that no row reads, and the table below is from `signoff sim` of bias_ramps at tt, slow_cold and fast_hot at 2.5 and 3.6 V on the schematic with the extracted core (92 s of wall time for the six runs side by side).
+
+| Corner | VDD | 10 µs | 1 ms | 100 ms | Dip to 1.0 V | Bias current |
+|---|---|---|---|---|---|---|
+| tt | 2.5 V | 5.5 µs | 0 | 0 | 1.6 µs | 0.886 µA |
+| tt | 3.6 V | 3.9 µs | 0 | 0 | 1.6 µs | 0.907 µA |
+| slow_cold | 2.5 V | 6.5 µs | 0 | 0 | 1.8 µs | 0.665 µA |
+| slow_cold | 3.6 V | 5.1 µs | 0 | 0 | 2.0 µs | 0.683 µA |
+| fast_hot | 2.5 V | 1.4 µs | 0 | 0 | 1.4 µs | 1.261 µA |
+| fast_hot | 3.6 V | 1.2 µs | 0 | 0 | 1.3 µs | 1.288 µA |
