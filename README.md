@@ -24,7 +24,7 @@ The macro runs from 2.5 to 3.6 V on sg13_hv MOS, with a 1.2 V logic supply for i
 
 ## 2 Results
 
-The table below gives every row of the specification and the figure that the last CI run of `make check` printed (signoff run of the three configurations, fixed seeds). doc/datasheet.rst holds the same table with the runs that made each figure. "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist. "Model" means the real-number model fed by block runs of those netlists at the same corner and sample.
+The table below gives every row of the specification and the figure that the CI run of `make check` named in section 7 printed (signoff run of the three configurations, fixed seeds). doc/datasheet.rst holds the same table with the runs that made each figure. "Schematic" means transistor-level simulation of the hand-written schematics with estimated wire loads. The front-end core is drawn, and every bench that holds it simulates its extracted netlist. "Model" means the real-number model fed by block runs of those netlists at the same corner and sample.
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
@@ -142,7 +142,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
 - `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
-In the last CI run (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg') `.ci/run` took 20 min 2 s of wall time on 8 cores, within the 30 minutes that CI aims at. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
+In the CI run whose figures the tables give (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg') `.ci/run` took 20 min 2 s of wall time on 8 cores, within the 30 minutes that CI aims at. Two later runs, on the commits 'Resolution rows state their record: 24 fast or 6 precise consecutive words about their mean, slower drift not included' and 'Slow-ramp start-up bench: 5 us steps on the 100 ms ramp; every case finishes at six corners', printed the same figures in 21 min 13 s and 23 min 26 s, with the longest conversion at 225 s in the last of them. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
 
 | Stage | Wall time | Cores |
 |-------|-----------|-------|
