@@ -36,7 +36,7 @@ A design deck held the I_P loop part of benches/loops.sp with the same cells and
 | 150 kΩ | 1.5 pF | 71.8° | 73.7° | 68.1° | 264 to 327 kHz | 19.3 dB |
 | 200 kΩ | 1.5 pF | 78.2° | 80.6° | 73.8° | 278 to 340 kHz | 17.3 dB |
 
-XCC alone cannot do it, because a larger XCC moves XM5's pole only towards g_m/(C_LO + C_VG). XRZ above 1/g_m moves the zero into the left half plane, where it adds phase at the crossover, and beyond about 200 kΩ the pole of XRZ on the LO node lowers the gain margin. XRZ = 200 kΩ with XCC = 1.2 pF was chosen, which keeps the crossover near 0.4 MHz, far above the 100 kHz chopper, and leaves A1's currents and the supply unchanged. Doubling the output stage (XM6 at 4 µA, XM5 twice as wide) was also tried with 40 to 100 kΩ and 0.8 pF, but the design deck found no operating point in 7 of its 9 runs, so it was not taken further.
+XCC alone cannot do it, because a larger XCC moves XM5's pole only towards g_m/(C_LO + C_VG). XRZ above 1/g_m moves the zero into the left half plane, where it adds phase at the crossover. Beyond about 200 kΩ the gain margin falls again (14.6 dB at 250 kΩ), which these runs show but do not trace to a node. XRZ = 200 kΩ with XCC = 1.2 pF was chosen, which keeps the crossover near 0.4 MHz, far above the 100 kHz chopper, and leaves A1's currents and the supply unchanged. Doubling the output stage (XM6 at 4 µA, XM5 twice as wide) was also tried with 40 to 100 kΩ and 0.8 pF, but the design deck found no operating point in 7 of its 9 runs, so it was not taken further.
 
 XRZ was first one 385 µm device of rppd at 0.5 µm. On the LO side of XCC its far node CZ reaches DC only through that resistor, and bias_amp_ac at tt failed its operating point in the crossed chopper state (singular matrix at xa1.cz and rppd voltage warnings during gmin stepping, then "timestep too small" in the transient operating point). With XCC on the LO side and the single XRZ on the OUT side, both chopper states of bias_amp_ac converged with no warning at the three corners, but in the CI run of that version the opened front-end DC run of model_accuracy at tt, sample 12, found no operating point at -40 °C on both attempts, so that sample gave no value. The failing deck converged with the same resistor on the LO side, with the old 10 kΩ, and with XRZ as four units in series, and failed with the old XCC and the long XRZ, so the single long device was the trigger. XRZ is now four 96 µm units (about 50 kΩ each) on the OUT side. With them `signoff sim` of model_accuracy at tt gave all 30 samples, bias_amp_ac converged at the three corners, and the CI run below gave all 90 samples.
 
