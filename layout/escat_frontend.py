@@ -37,6 +37,7 @@ PAD         = 310     # M1 landing pad under a Via1
 TRACK_PITCH = 600
 SPINE_PITCH = 600
 GATE_PAD_Y  = 450     # gate contact centre above the active edge
+TIE_SPAN    = 30000   # longest stretch of NMOS row between two substrate ties
 
 UNIT    = dict(w=3000, l=15000)
 CASCODE = dict(w=4000, l=2000)
@@ -313,13 +314,22 @@ def switch_row():
               nmos_tile("bias_mnc", 2000, 10000, "VSS", "NB", "VCASP"),
               nmos_tile("start_msn", 8000, 10000, "VSS", "NB", "SU"),
               nmos_tile("start_msk", 500, 20000, "VSS", "SU", "VG")]
-    taps = 0
+    # A substrate tie before every seventh tile, and before any tile that
+    # would leave more than TIE_SPAN between two ties (LU.b: every part of
+    # N+Activ within 20 um of a tie; half the span and the tallest active,
+    # 8 um, keep each part within 17 um).
+    ties = []                 # right edge of each tie placed
+
+    def tie():
+        row.add(tap_tile(f"ptap{len(ties)}", "ptap1", "VSS"), gap=900 if row.items else 0)
+        ties.append(row.width)
+
     for index, tile in enumerate(tiles):
-        if index % 7 == 0:
-            row.add(tap_tile(f"ptap{taps}", "ptap1", "VSS"), gap=900 if row.items else 0)
-            taps += 1
+        after = row.width + 900 + tile.cell.bbox().width() + 900
+        if index % 7 == 0 or after - ties[-1] > TIE_SPAN:
+            tie()
         row.add(tile, gap=900)
-    row.add(tap_tile(f"ptap{taps}", "ptap1", "VSS"), gap=900)
+    tie()
     return row
 
 
