@@ -84,7 +84,7 @@ While RST_N is low, A2 follows VREF on its own output and charges C1's outer pla
 
 ## 5 Layout
 
-The front-end core escat_frontend is drawn by layout/escat_frontend.py, which places the kit's PCells one at a time and joins them with straight wires. The two npn groups sit in a common-centroid array with the dumper and a ring of dummies, the 16 mirror units with their cascodes in two matched rows with dummy pairs at the ends and dummy rows above and below, and the 13 rppd units of R1a, R1b and R2 interdigitated with two dummies at each end. Every port and the nets VCASP, PC1 to PC16 and PD1 to PD16 are labelled on metal in the top cell. The NMOS row has a substrate tie before every seventh device and wherever two ties would otherwise lie more than 30 µm apart, so that every part of its N+Activ lies within the 20 µm of latch-up rule LU.b of the kit's layout rules. The kit's DRC deck that signoff runs passes a transistor once any part of it lies within that distance, so tests/test_latchup_ties.py draws the core and grows the ties until they cover all N+Activ: the farthest part lies 14.4 µm from a tie (20.4 µm, at the far end of the bias NMOS, before the span rule). The core measures 252.0 by 155.1 µm.
+The front-end core escat_frontend is drawn by layout/escat_frontend.py, which places the kit's PCells one at a time and joins them with straight wires. The two npn groups sit in a common-centroid array with the dumper and a ring of dummies, the 16 mirror units with their cascodes in two matched rows with dummy pairs at the ends and dummy rows above and below, and the 13 rppd units of R1a, R1b and R2 interdigitated with two dummies at each end. Every port and the nets VCASP, PC1 to PC16 and PD1 to PD16 are labelled on metal in the top cell. The NMOS row has a substrate tie before every seventh device and wherever two ties would otherwise lie more than 30 µm apart, so that every part of its N+Activ lies within the 20 µm of latch-up rule LU.b of the kit's layout rules. The kit's DRC deck that signoff runs passes a transistor once any part of it lies within that distance, so tests/test_latchup_ties.py draws the core and grows the ties until they cover all N+Activ: the farthest part lies 14.4 µm from a tie (doc/notes/latchup-tie-span.md). The core measures 252.0 by 155.1 µm.
 
 ![front-end core](doc/escat_frontend_layout.png)
 
