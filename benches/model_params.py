@@ -39,6 +39,12 @@ POINTS = 7
 STEP = 0.008               # V of VG between points
 WIDE = 3                   # step multiple for the first temperature of a deck without centres, and for a retry
 COARSE = (0.8, 1.4, 0.1)   # VG below VDD for the search at the first temperature: from, to, step
+# A retry leads VG in from VDD - COARSE[0], where its search found an
+# operating point, down to its grid in steps of at most LEAD_STEP, so that
+# its sweep starts from a solution of the same state and not from a cold
+# start at the grid: at fast_hot, -40 C, 3.6 V one sample's cold start at
+# the grid failed in every one of ngspice's methods.
+LEAD_STEP = 0.05           # V of VG
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
 GATE_BELOW_VDD = 1.12      # VG below VDD at 125 C: 1.09 to 1.15 V over the corners, within 7 mV in mismatch
 # An operating point reached from a far state (VG at the end of a coarse
@@ -87,25 +93,30 @@ def grid_positions():
     return positions
 
 
-def pwl(values):
-    return "pwl(v(u), " + ", ".join(f"{u}, {value:g}" for u, value in enumerate(values)) + ")"
+def pwl(values, start=0):
+    return "pwl(v(u), " + ", ".join(f"{u}, {value:g}" for u, value in enumerate(values, start)) + ")"
 
 
-def sweep_sources(vdd):
-    """Controls of the opened loop as functions of the sweep index u."""
-    positions = grid_positions()
-    weights = [pwl([float(SEGMENTS[segment][0] == swap) for _, segment in positions]) for swap in (0, 1)]
+def sweep_sources(vdd, lead=()):
+    """Controls of the opened loop as functions of the sweep index u.
+
+    lead holds the grid offsets of a lead-in at u = -len(lead) to -1, in
+    the state of the first segment.
+    """
+    positions = [(offset, 0) for offset in lead] + grid_positions()
+    start = -len(lead)
+    weights = [pwl([float(SEGMENTS[segment][0] == swap) for _, segment in positions], start) for swap in (0, 1)]
     centre = " + ".join(f"{weight} * v(c{swap})" for swap, weight in enumerate(weights))
     level = {name: [SEGMENTS[segment][column] for _, segment in positions]
              for name, column in (("swh", 0), ("ch", 1), ("bsh", 2))}
-    lines = [f"Bvg    vg    0 v = {centre} + v(scale) * {STEP:g} * {pwl([step for step, _ in positions])}"]
+    lines = [f"Bvg    vg    0 v = {centre} + v(scale) * {STEP:g} * {pwl([step for step, _ in positions], start)}"]
     for name, levels in level.items():
-        lines.append(f"B{name:<5} {name:<5} 0 v = {vdd:g} * {pwl(levels)}")
-        lines.append(f"B{name + 'b':<5} {name + 'b':<5} 0 v = {vdd:g} * {pwl([1 - value for value in levels])}")
+        lines.append(f"B{name:<5} {name:<5} 0 v = {vdd:g} * {pwl(levels, start)}")
+        lines.append(f"B{name + 'b':<5} {name + 'b':<5} 0 v = {vdd:g} * {pwl([1 - value for value in levels], start)}")
     return lines
 
 
-def deck_head(title, header, includes, vdd):
+def deck_head(title, header, includes, vdd, lead=()):
     return [
         f"* model parameters: {title}",
         f".include {header}",
@@ -117,7 +128,7 @@ def deck_head(title, header, includes, vdd):
         "Vu     u     0 0",
         "Vscale scale 0 1",
         *(f"Vc{swap}    c{swap}    0 {vdd - GATE_BELOW_VDD:g}" for swap in (0, 1)),
-        *sweep_sources(vdd),
+        *sweep_sources(vdd, lead),
         "",
         "* front end and A1, A1 nulled at its input, X held at V_BEH",
         "Xbias  vdd 0 iba1 iba2 ibi2 vref escat_bias",
@@ -156,7 +167,15 @@ def search_deck(header, includes, vdd, temp):
     return "\n".join(lines)
 
 
-def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
+def lead_offsets(start_vg, centre):
+    """Grid offsets, at scale WIDE, from VG = start_vg down to the first point of a grid about centre."""
+    scale = WIDE * STEP
+    first_vg = centre - scale * (POINTS - 1) / 2
+    count = max(1, math.ceil((start_vg - first_vg) / LEAD_STEP - 1e-9))
+    return [(start_vg - (start_vg - first_vg) * k / count - centre) / scale for k in range(count)]
+
+
+def frontend_deck(header, includes, vdd, temps, centres=None, first=None, lead_from=None):
     """Front end, A1 and bias with VG driven, X held at V_BEH, over the segments at each temperature.
 
     centres lists, for each temperature, the gate's centre in each swap
@@ -165,14 +184,26 @@ def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
     swap state), and each later
     temperature is centred on the crossings before it, moved along the
     slope of the two before.
+
+    With lead_from, a gate voltage above the grid, the one temperature's
+    sweep starts there and leads VG in to the wide grid (lead_offsets);
+    its points are written at u < 0, and no crossing is measured in the deck.
     """
-    lines = deck_head("front end and A1 with the I_P loop opened", header, includes, vdd)
+    starts = first if isinstance(first, (tuple, list)) else (first, first)
+    lead = ()
+    if lead_from is not None:
+        if centres is not None or first is None or len(temps) != 1:
+            raise ValueError("a lead-in needs one temperature on the wide grid")
+        lead = lead_offsets(lead_from, round(starts[0], 6))
+    lines = deck_head("front end and A1 with the I_P loop opened", header, includes, vdd, lead)
     vectors = " ".join(probe for _, probe in QUANTITIES)
     last = len(SEGMENTS) * POINTS - 1
     segments = range(len(SEGMENTS))
     pairs = {swap: [n for n, state in enumerate(SEGMENTS) if state[0] == swap] for swap in (0, 1)}
 
     def sweep(tag):
+        if lead:
+            return [f"dc vu {-len(lead)} {last} 1", f"wrdata frontend_{tag}.txt {vectors}"]
         return [f"dc vu 0 {last} 1",
                 f"wrdata frontend_{tag}.txt {vectors}",
                 "let g = v(vr1) - v(ap)",
@@ -185,7 +216,6 @@ def frontend_deck(header, includes, vdd, temps, centres=None, first=None):
         if centres is not None:
             lines += [f"alter vc{swap} dc = {centres[number][swap]:.6f}" for swap in (0, 1)]
         elif number == 0:
-            starts = first if isinstance(first, (tuple, list)) else (first, first)
             lines += [*(f"alter vc{swap} dc = {starts[swap]:.6f}" for swap in (0, 1)),
                       f"alter vscale dc = {WIDE}"]
             lines += sweep(number)
@@ -386,7 +416,10 @@ def read_values(log, names):
 
 
 def read_sweep(path):
-    """A wrdata table with one scale column, as {quantity: [values]} in QUANTITIES order."""
+    """A wrdata table with one scale column, as {quantity: [values]} in QUANTITIES order.
+
+    Rows of a lead-in, at u < 0, are left out.
+    """
     try:
         rows = Path(path).read_text().splitlines()
     except OSError:
@@ -402,9 +435,12 @@ def read_sweep(path):
         if len(fields) != len(names):
             raise ParamsError(f"unreadable row in {Path(path).name}: {row}")
         try:
+            u = float(fields[0])
             numbers = [float(text) for text in fields[1:]]
         except ValueError:
             raise ParamsError(f"unreadable row in {Path(path).name}: {row}") from None
+        if u < 0:
+            continue
         if not all(math.isfinite(number) for number in numbers):
             raise ParamsError(f"a value in {Path(path).name} is not finite: {row}")
         for column, number in zip(columns, numbers):
@@ -640,7 +676,7 @@ def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
     Without centres the first temperature's wide grid sits GATE_BELOW_VDD
     below VDD. A temperature whose sweep misses a crossing or holds another
     DC solution is run again in a deck of its own, from its own search and
-    on the wide grid.
+    on the wide grid, with VG led in from where the search began.
     """
     failures = {}
     try:
@@ -662,7 +698,8 @@ def frontend_run(run_dir, name, header, includes, vdd, temps, centres=None):
         try:
             first = search_run(run_dir, f"{name}_search_{temp:g}c", header, includes, vdd, temp)
             (run_dir / "frontend_0.txt").unlink(missing_ok=True)
-            run_ngspice(run_dir, f"{name}_2_{temp:g}c", frontend_deck(header, includes, vdd, [temp], first=first))
+            run_ngspice(run_dir, f"{name}_2_{temp:g}c",
+                        frontend_deck(header, includes, vdd, [temp], first=first, lead_from=vdd - COARSE[0]))
             points[temp] = operating_points(read_sweep(run_dir / "frontend_0.txt"))
         except ParamsError as error:
             raise ParamsError(f"the opened front-end runs at {vdd:g} V, {temp:g} C failed twice: {failure}; {error}") from None

@@ -301,6 +301,25 @@ def test_first_grid_takes_a_centre_for_each_swap_state():
     assert "alter vc0 dc = 2.480000" in deck and "alter vc1 dc = 2.540000" in deck
 
 
+def test_retry_deck_leads_the_gate_in_from_where_the_search_began():
+    start = 3.6 - mp.COARSE[0]
+    deck = mp.frontend_deck("h.spice", ["n.spice"], 3.6, [-40.0], first=(2.594747, 2.574973), lead_from=start)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("B")}
+    offsets = pwl_values(lines["Bvg"].split("v(scale) *")[1])
+    lead = sorted(u for u in offsets if u < 0)
+    assert f"dc vu {lead[0]:g} {len(mp.SEGMENTS) * mp.POINTS - 1} 1" in deck and "meas" not in deck
+    gate = [2.594747 + mp.WIDE * mp.STEP * offsets[u] for u in lead + [0]]
+    assert gate[0] == pytest.approx(start, abs=1e-6)
+    assert gate[-1] == pytest.approx(2.594747 - mp.WIDE * mp.STEP * (mp.POINTS - 1) / 2, abs=1e-9)
+    assert all(0 < a - b <= mp.LEAD_STEP + 1e-9 for a, b in zip(gate, gate[1:]))
+    # the lead-in holds the first segment's state, as the search's first point does
+    for name, level in zip(("Bswh", "Bch", "Bbsh", "Bswhb"), (*mp.SEGMENTS[0], 1 - mp.SEGMENTS[0][0])):
+        values = pwl_values(lines[name])
+        assert all(values[u] == level for u in lead)
+    with pytest.raises(ValueError):
+        mp.frontend_deck("h.spice", ["n.spice"], 3.6, [-40.0, 10.0], first=2.5, lead_from=start)
+
+
 def test_lift_ends_a_margin_past_either_rail_in_whole_steps():
     assert mp.limit_lift(2.5, 0.5) == pytest.approx(1.75)
     assert mp.limit_lift(3.6, 0.5) == pytest.approx(2.5)
@@ -407,6 +426,15 @@ def test_sweep_table_is_read_by_column(tmp_path):
     path.write_text(sweep_table(rows))
     table = mp.read_sweep(path)
     assert table["vg"][3] == pytest.approx(3.0) and table["vref"][2] == pytest.approx(2.0 + 0.01 * 11)
+
+
+def test_lead_in_rows_are_left_out_of_the_sweep(tmp_path):
+    count = len(mp.SEGMENTS) * mp.POINTS
+    rows = [" ".join([str(u)] + [str(u + 0.01 * n) for n in range(len(mp.QUANTITIES))]) for u in range(-3, count)]
+    path = tmp_path / "frontend_0.txt"
+    path.write_text(sweep_table(rows))
+    table = mp.read_sweep(path)
+    assert len(table["vg"]) == count and table["vg"][0] == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("damage", ["short", "garbled", "ragged", "nan"])

@@ -4,7 +4,7 @@
 
 The model's parameters come from DC runs of the front end, A1 and bias with the I_P loop opened at the mirror gate (benches/model_params.py). VG is driven by a source and A1 is nulled by an ideal source at its input, which holds A1's output at VG, so each point is a plain DC solution with A1 at the output level and input common mode of the closed loop. X is held at V_BEH through a 0 V probe, as before. The operating point of a state is the VG where the sensed R1 drop (VR1 - VBEH at A1's inputs) meets A1's input offset in that chopper state, and every quantity is taken there from the cubic through the four grid points around it.
 
-One DC sweep a temperature runs four segments of seven points, 8 mV apart. A segment holds a swap state with either chopper 0 and BS 0 or chopper 1 and BS 1. The front end does not see the chopper and A1 does not see BS, so the two segments of a swap state give all four of its states on one grid, centred between the two chopper states' crossings. The first temperature of a deck (125 °C, the hottest) is swept on a grid three times wider, centred 1.12 V below VDD, because the crossing lay 1.09 to 1.15 V below VDD there at every corner and within 7 mV of that in the mismatch samples; each later temperature is centred on the crossings before it. A temperature that misses is run again from a coarse search of its own. The other supplies of a sample take their centres from the first deck, moved with VDD.
+One DC sweep a temperature runs four segments of seven points, 8 mV apart. A segment holds a swap state with either chopper 0 and BS 0 or chopper 1 and BS 1. The front end does not see the chopper and A1 does not see BS, so the two segments of a swap state give all four of its states on one grid, centred between the two chopper states' crossings. The first temperature of a deck (125 °C, the hottest) is swept on a grid three times wider, centred 1.12 V below VDD, because the crossing lay 1.09 to 1.15 V below VDD there at every corner and within 7 mV of that in the mismatch samples; each later temperature is centred on the crossings before it. A temperature that misses is run again from a coarse search of its own, on the wide grid, with VG led in from where the search began (doc/notes/model-params-retry-lead-in.md). The other supplies of a sample take their centres from the first deck, moved with VDD.
 
 The low-branch current is read by a 0 V source inserted in a copy of the netlist between TA (or TB) and the R1 unit that touches it. On mismatch sample 1 at tt the inserted sources changed no node voltage of an operating point by more than 2 pV, and the expanded decks listed the same drawn values for the devices compared. The parameters then follow from the crossing:
 
