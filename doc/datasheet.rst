@@ -128,7 +128,7 @@ The macro is specified under the conditions below.
 CLK high and low times must differ by at most 50 ns (0.5 % of the period),
 because CLK's level is A1's chopper state and A1's residual offset is its
 raw offset times (t_high − t_low)/T. The offset row was simulated with a
-CLK of exactly 50 %, so a CLK at the limit adds its 50 ns to the 12.2 to
+CLK of exactly 50 %, so a CLK at the limit adds its 50 ns to the 12.1 to
 55.5 ns that the chopper path itself gave in the CI conversions.
 
 Every figure in section 4 was simulated at the three corners below, each
@@ -171,7 +171,7 @@ figure, where the figure comes from and the run that made it. "Schematic"
 means transistor-level simulation of the hand-written schematics with
 estimated wire loads and the front-end core extracted, and "model" means
 the real-number model fed by block runs of those schematics. "CI" is the
-run of ``make check`` in a fresh clone on the commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg'. A row that is not met stands in
+run of ``make check`` in a fresh clone on the commit 'Opened I_P loop: a retry leads VG in from where its search found an operating point'. A row that is not met stands in
 signoff/pending with its cause.
 
 .. list-table::
@@ -185,12 +185,12 @@ signoff/pending with its cause.
      - Run
    * - Inaccuracy after one-point PTAT trim, precise mode, -40 to 125 °C, 2.5 to 3.6 V (inaccuracy)
      - ±2.0 °C at 3σ
-     - -2.01 to +2.05 °C at tt (2.5, 3.3 and 3.6 V), -2.15 to +0.63 °C at slow_cold, -1.05 to +2.12 °C at fast_hot (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
+     - -1.79 to +1.54 °C at tt (2.5, 3.3 and 3.6 V), -2.15 to +0.49 °C at slow_cold, -0.94 to +1.89 °C at fast_hot (mean ± 3σ of 30 samples, each trimmed at 25 °C and 3.3 V); not met
      - model
      - CI, model_accuracy
    * - Fast-mode resolution (resolution_fast)
      - at most 0.1 °C rms
-     - 0.0323 °C at tt, 0.0212 °C at slow_cold, 0.0506 °C at fast_hot, the rms of 24 consecutive fast words (31 ms) about their mean at each of five temperatures. Slower drift is not included.
+     - 0.0320 °C at tt, 0.0221 °C at slow_cold, 0.0506 °C at fast_hot, the rms of 24 consecutive fast words (31 ms) about their mean at each of five temperatures. Slower drift is not included.
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Bias amplifier DC gain (bias_amp_gain)
@@ -200,12 +200,12 @@ signoff/pending with its cause.
      - CI, bias_amp_ac at tt, slow_cold, fast_hot
    * - Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset)
      - ±50 µV at 3σ of 20 runs
-     - -9.3 to +11.5 µV (mean ± 3σ)
+     - -9.4 to +11.6 µV (mean ± 3σ)
      - schematic
      - CI, bias_amp_offset at slow_cold, 20 samples
    * - Headroom of the front-end current sources at 2.5 V (headroom)
      - at least 100 mV in 30 of 30 runs
-     - 191.8 to 430.7 mV in 60 of 60 runs
+     - 197.1 to 427.9 mV in 60 of 60 runs
      - extracted
      - CI, headroom at slow_cold and fast_hot
    * - Supply current at 3.3 V, 27 °C (supply_current)
@@ -215,17 +215,17 @@ signoff/pending with its cause.
      - CI, supply at tt
    * - Model against transistors, counts over 128 cycles (model_agreement)
      - ±2 counts
-     - 0 at tt, 0 at slow_cold, 0 at fast_hot (corrected counts -0.063, -0.071, -0.020 against the project's ±0.1)
+     - 1 at tt, 0 at slow_cold, 0 at fast_hot (corrected counts -0.049, -0.071, -0.020 against the project's ±0.1)
      - model against schematic
      - CI, model_agreement
    * - Untrimmed reading at tt (conversion_tt)
      - ±1.0 °C at -40, 25, 125 °C
-     - +0.17, +0.09, +0.09 °C
+     - +0.17, +0.14, +0.09 °C
      - schematic
      - CI, convert at tt
    * - Reading against the front end's own reading (conversion)
      - ±1.0 °C at -40, 25, 125 °C, every corner
-     - -0.357 to -0.015 °C in nine runs
+     - -0.357 to +0.037 °C in nine runs
      - schematic
      - CI, convert at every corner (4.1)
    * - I_P loop phase margin (frontend_loop_phase_margin)
@@ -280,7 +280,7 @@ signoff/pending with its cause.
      - CI, logic_flow
    * - Precise-mode resolution, stretch (resolution_precise)
      - at most 0.02 °C rms
-     - 0.0099 °C at tt, 0.0086 °C at slow_cold, 0.0108 °C at fast_hot, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures. Slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only.
+     - 0.0092 °C at tt, 0.0084 °C at slow_cold, 0.0103 °C at fast_hot, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures. Slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only.
      - model, thermal part estimated from .noise
      - CI, model_noise
    * - Inaccuracy after trim, stretch (inaccuracy_stretch)
@@ -334,17 +334,17 @@ hold at tt.
      - 0.44
    * - tt
      - 25
-     - 8,717,824
-     - 0.51962
-     - +0.09
-     - -0.12
-     - 0.52
+     - 8,719,872
+     - 0.51975
+     - +0.14
+     - -0.08
+     - 0.55
    * - tt
      - 125
      - 12,069,120
      - 0.71938
      - +0.09
-     - -0.26
+     - -0.25
      - 0.68
    * - slow_cold
      - -40
@@ -355,25 +355,25 @@ hold at tt.
      - 0.37
    * - slow_cold
      - 25
-     - 8,662,272
-     - 0.51631
-     - -1.15
-     - -0.02
-     - 0.44
+     - 8,664,576
+     - 0.51645
+     - -1.10
+     - +0.04
+     - 0.37
    * - slow_cold
      - 125
      - 12,003,328
      - 0.71545
      - -2.50
      - -0.36
-     - 0.58
+     - 0.57
    * - fast_hot
      - -40
      - 5,070,080
      - 0.30220
      - +0.63
      - -0.14
-     - 0.60
+     - 0.59
    * - fast_hot
      - 25
      - 8,753,664
@@ -383,10 +383,10 @@ hold at tt.
      - 0.81
    * - fast_hot
      - 125
-     - 12,110,336
-     - 0.72183
-     - +1.73
-     - -0.15
+     - 12,109,312
+     - 0.72177
+     - +1.69
+     - -0.19
      - 1.02
 
 Every run finished on its first time grid. A run that ngspice stops on a
@@ -415,19 +415,19 @@ supply read, over the 30 samples of each corner in the CI run (model).
      - Sensitivity (°C/V)
    * - tt
      - 2.5 V
-     - -0.114
-     - 0.032
-     - +0.14
+     - -0.108
+     - 0.038
+     - +0.13
    * - slow_cold
      - 2.5 V
-     - -0.131
-     - 0.055
-     - +0.16
+     - -0.138
+     - 0.051
+     - +0.17
    * - fast_hot
      - 3.6 V
-     - +0.012
-     - 0.045
-     - +0.04
+     - +0.020
+     - 0.067
+     - +0.07
 
 The shift comes mostly from A1's residual offset after chopping, which
 grows with the supply (doc/notes/biasamp-residual-high-vdd.md).

@@ -28,26 +28,26 @@ The table below gives every row of the specification and the figure that the CI 
 
 | Row | Limit | Result | Source |
 |-----|-------|--------|--------|
-| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -2.01 to +2.05 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.15 to +0.63 °C at slow_cold, -1.05 to +2.12 °C at fast_hot, 30 samples each; **not met** | model |
-| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0323, 0.0212 and 0.0506 °C at tt, slow_cold, fast_hot, the rms of 24 consecutive fast words about their mean at each of five temperatures; slower drift is not included | model, thermal part from .noise |
-| Model against transistors (model_agreement) | ±2 counts | 0, 0 and 0 counts; corrected counts -0.063, -0.071 and -0.020 (project goal ±0.1) | model against schematic |
-| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.17, +0.09, +0.09 °C | schematic |
-| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.357 to -0.015 °C in nine runs | schematic |
+| Inaccuracy after one-point trim at 25 °C and 3.3 V (inaccuracy) | ±2.0 °C at 3σ | -1.79 to +1.54 °C at tt (read at 2.5, 3.3 and 3.6 V), -2.15 to +0.49 °C at slow_cold, -0.94 to +1.89 °C at fast_hot, 30 samples each; **not met** | model |
+| Fast-mode resolution (resolution_fast) | at most 0.1 °C rms | 0.0320, 0.0221 and 0.0506 °C at tt, slow_cold, fast_hot, the rms of 24 consecutive fast words about their mean at each of five temperatures; slower drift is not included | model, thermal part from .noise |
+| Model against transistors (model_agreement) | ±2 counts | 1, 0 and 0 counts; corrected counts -0.049, -0.071 and -0.020 (project goal ±0.1) | model against schematic |
+| Conversion at tt, untrimmed (conversion_tt) | ±1.0 °C at -40, 25, 125 °C | +0.17, +0.14, +0.09 °C | schematic |
+| Conversion against the front end's own reading (conversion) | ±1.0 °C at -40, 25, 125 °C, every corner | -0.357 to +0.037 °C in nine runs | schematic |
 | Supply current at 3.3 V, 27 °C (supply_current) | at most 100 µA | 27.4 µA | schematic |
 | Bias amplifier DC gain (bias_amp_gain) | at least 70 dB | 111.4 to 116.6 dB | schematic |
-| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -9.3 to +11.5 µV (mean ± 3σ) | schematic |
-| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 191.8 to 430.7 mV in 60 of 60 runs, in both configurations | extracted |
+| Residual offset, 2.5 V, slow, -40 °C (bias_amp_offset) | ±50 µV at 3σ, 20 runs | -9.4 to +11.6 µV (mean ± 3σ) | schematic |
+| Headroom of the front-end current sources at 2.5 V (headroom) | at least 100 mV in 30 of 30 runs | 197.1 to 427.9 mV in 60 of 60 runs, in both configurations | extracted |
 | Loop phase margins (I_P loop, A2, int2) | at least 45° | 65.9 to 73.3°, 67.7 to 71.0°, 90.8 to 92.4° | schematic |
 | Bias and I_PTAT start-up | at most 200 µs | bias 10 to 20 µs, I_PTAT 0 to 20 µs, read in whole 10 µs cycles | schematic |
 | Logic bench and reset test (logic_bench, logic_reset) | 0 failures, 0 unknown outputs | 0, 0 | logic in Icarus |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7997.98 ns, 0.132 ns | routed logic |
 | Violations after detailed routing (logic_route) | 0 | 0 | routed logic |
-| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0099, 0.0086 and 0.0108 °C, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures; slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only | model |
+| Precise-mode resolution, stretch | at most 0.02 °C rms | 0.0092, 0.0084 and 0.0103 °C, the rms of 6 consecutive precise words (61 ms) about their mean at each of five temperatures; slower drift, such as the flicker noise of the unchopped mirror, is not included, so the stretch row is met over that record only | model |
 | Inaccuracy, stretch | ±1.0 °C at 3σ | as above; not met | model |
 
-Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at every corner (below -2.0 °C at tt and slow_cold, above +2.0 °C at tt and fast_hot), because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md), and stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.11 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.03 °C), about 0.14 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
+Every sample is now trimmed once, at 25 °C and 3.3 V, and read at its corner's supply and at tt over the whole supply range, so the inaccuracy row holds the supply between trim and use. It misses at slow_cold, where mean - 3σ lies at -2.15 °C, and lies within ±2.0 °C at tt and fast_hot by 0.21 and 0.11 °C, because the DAC units against the low-branch unit and R2 against R1 spread about three times the share that the budget gives them (doc/notes/inaccuracy-mirror-match.md); it stands in signoff/pending until the mirror is matched. The 25 °C reading at tt is 0.11 °C lower at 2.5 V than at 3.3 V (mean of 30 samples, σ 0.04 °C), about 0.13 °C/V. The fast-mode resolution is met at every corner now that A1's share of the noise is chopped every half cycle and the DAC's share reaches X only on BS = 0 cycles; quantization sets it (doc/notes/noise-estimate-chopper.md). The counts of the model and the transistors, each corrected by the first integrator's residual charge, agree within the project's goal of ±0.1 once the transistor run's OUT1 is read after the kick of each BS change (doc/notes/agreement-corrected-count.md).
 
-The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2003 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
+The drawn core passed DRC with no error and matched its schematic in LVS (99 devices, 10 ports), with 2009 fF of extracted wiring and an area of 39,077 µm² (signoff run of signoff/escat_core.toml). escat_dig routed in the stock flow to 724 cells, 10,453 µm² of cells on a die of 187.9 by 187.9 µm.
 
 The conversion rows use benches/convert.sp, which ramps the supplies with reset held, releases reset and runs the whole macro with escat_dig in the loop through ngspice's d_cosim, so SWAP comes from the sequencer and the reading is the decimator's first fast word (DONE on edge 127). The reading is compared with the true temperature (error_c, untrimmed, nominal coefficients) and with the reading that V_BEH of the high group over the low-branch R1 drop calls for in the same run under the same window (readout_error_c). When ngspice stops a run on a clock edge, benches/convert_run.py runs it again from the supply ramp on another time grid (doc/notes/convert-logic-in-loop.md). Every conversion of the last CI run finished on its first grid.
 
@@ -142,35 +142,35 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Magic, 
 - `make flow` runs the stock OpenROAD flow on escat_dig, and `make flow-picture` redraws doc/escat_dig_layout.png.
 - `make plots` redraws the datasheet's curves from the run folders of the last `signoff run`.
 
-In the CI run whose figures the tables give (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Crossings run again with the four-unit zero resistor: I_P loop 65.3 to 74.3 deg') `.ci/run` took 20 min 2 s of wall time on 8 cores, within the 30 minutes that CI aims at. Two later runs, on the commits 'Resolution rows state their record: 24 fast or 6 precise consecutive words about their mean, slower drift not included' and 'Slow-ramp start-up bench: 5 us steps on the 100 ms ramp; every case finishes at six corners', printed the same figures in 21 min 13 s and 23 min 26 s, with the longest conversion at 225 s in the last of them. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
+In the CI run whose figures the tables give (a fresh clone with a copy of shared beside it and an empty HOME, on commit 'Opened I_P loop: a retry leads VG in from where its search found an operating point') `.ci/run` took 24 min 38 s of wall time on 8 cores, within the 30 minutes that CI aims at. signoff/escat.toml ended SIGNOFF OPEN (open: the inaccuracy row and the listed start-up miss), and signoff/escat_core.toml and signoff/escat_crossed.toml SIGNOFF PASS. The stages took the wall times below.
 
 | Stage | Wall time | Cores |
 |-------|-----------|-------|
 | Python tests, layout and extraction | 0.2 min | 1 |
-| escat_core and escat_crossed, side by side | 1.0 min | 6 and 2 |
-| spec stage of escat.toml | 13.4 min | 8 |
-| fault stage of escat.toml | 5.4 min | 2 a fault |
-| whole run | 20.0 min | |
+| escat_core and escat_crossed, side by side | 1.2 min | 6 and 2 |
+| spec stage of escat.toml | 16.3 min | 8 |
+| fault stage of escat.toml | 6.9 min | 2 a fault |
+| whole run | 24.6 min | |
 
-The runs of each bench took the times below in the same CI run, each the wall time of one single-threaded run with eight runs on the machine, and about 120 run-minutes in all. The spec stage kept the eight cores close to full (100 run-minutes in 13.4 minutes), and every conversion finished on its first time grid. The missing-unit fault's three conversions on the two cores that signoff gives each of the four faults set the fault stage. The CI run before this one took 32 min 7 s and about 166 run-minutes on the same benches, with one conversion run on two grids. The benches of `make crossings` also took about half the CPU time of their earlier record, so much of the difference comes from the machine, and the time-outs below were left as they were.
+The runs of each bench took the times below in the same CI run, each the wall time of one single-threaded run with eight runs on the machine, and about 146 run-minutes in all. The spec stage kept the eight cores close to full (121 run-minutes in 16.3 minutes), and every conversion finished on its first time grid. The missing-unit fault's three conversions on the two cores that signoff gives each of the four faults set the fault stage. Every longest run below is under a third of its bench's time-out.
 
 | Bench | Runs | Longest run | Run-minutes | Time-out |
 |-------|------|-------------|-------------|----------|
-| model_accuracy | 90 | 52 s | 36.4 | 15 min |
-| model_noise | 3 | 31 s | 1.3 | 10 min |
-| bias_amp_ac | 3 | 5 s | 0.2 | 30 min (signoff's default) |
-| bias_amp_offset | 20 | 51 s | 14.6 | 20 min |
-| headroom | 60 | 8 s | 4.7 | 3 min |
-| supply | 1 | 34 s | 0.6 | 10 min |
-| model_agreement | 3 | 163 s | 7.9 | 90 min |
-| convert | 9 | 195 s | 25.1 | 60 min |
-| loops | 3 | 98 s | 4.3 | 10 min |
-| startup | 6 | 43 s | 3.3 | 10 min |
-| logic_bench, logic_flow | 2 | 102 s | 1.7 | 3 and 30 min |
-| faults: missing unit (convert), two start-up faults (startup), decimator (logic_bench) | 3, 12, 1 | 172 s | 14.7 | as above |
-| escat_core: headroom | 60 | 14 s | 5.2 | 10 min |
+| model_accuracy | 90 | 70 s | 44.6 | 15 min |
+| model_noise | 3 | 39 s | 1.8 | 10 min |
+| bias_amp_ac | 3 | 7 s | 0.2 | 30 min (signoff's default) |
+| bias_amp_offset | 20 | 70 s | 19.2 | 20 min |
+| headroom | 60 | 10 s | 6.0 | 3 min |
+| supply | 1 | 43 s | 0.7 | 10 min |
+| model_agreement | 3 | 196 s | 9.5 | 90 min |
+| convert | 9 | 247 s | 29.1 | 60 min |
+| loops | 3 | 103 s | 4.6 | 10 min |
+| startup | 6 | 51 s | 3.7 | 10 min |
+| logic_bench, logic_flow | 2 | 114 s | 1.9 | 3 and 30 min |
+| faults: missing unit (convert), two start-up faults (startup), decimator (logic_bench) | 3, 12, 1 | 207 s | 18.1 | as above |
+| escat_core: headroom | 60 | 14 s | 6.8 | 10 min |
 
-A model_accuracy sample took 30.6 CPU-s on average at tt (three supplies), 21.6 s at slow_cold and 19.8 s at fast_hot in that run (the bench's cpu_s), against the 10 s of the CI budget. In the `signoff sim` runs recorded in doc/notes/a1-residual-clocked-run.md, A1's clocked residual run took 7 to 12 s of a sample a supply (model_accuracy_cpu in signoff/pending).
+A model_accuracy sample took 38.8 CPU-s on average at tt (three supplies), 27.2 s at slow_cold and 22.4 s at fast_hot in that run (the bench's cpu_s), against the 10 s of the CI budget. In the `signoff sim` runs recorded in doc/notes/a1-residual-clocked-run.md, A1's clocked residual run took 7 to 12 s of a sample a supply (model_accuracy_cpu in signoff/pending).
 
 ## 8 Repository
 
