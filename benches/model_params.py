@@ -42,8 +42,8 @@ COARSE = (0.8, 1.4, 0.1)   # VG below VDD for the search at the first temperatur
 # A retry leads VG in from VDD - COARSE[0], where its search found an
 # operating point, down to its grid in steps of at most LEAD_STEP, so that
 # its sweep starts from a solution of the same state and not from a cold
-# start at the grid: at fast_hot, -40 C, 3.6 V one sample's cold start at
-# the grid failed in every one of ngspice's methods.
+# start at the grid, where ngspice's methods do not always find one
+# (doc/notes/model-params-retry-lead-in.md).
 LEAD_STEP = 0.05           # V of VG
 PRIOR_SLOPE = -0.4e-3      # V/K of VG, for the second temperature of a deck without centres
 GATE_BELOW_VDD = 1.12      # VG below VDD at 125 C: 1.09 to 1.15 V over the corners, within 7 mV in mismatch

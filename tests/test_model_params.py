@@ -312,7 +312,7 @@ def test_retry_deck_leads_the_gate_in_from_where_the_search_began():
     assert gate[0] == pytest.approx(start, abs=1e-6)
     assert gate[-1] == pytest.approx(2.594747 - mp.WIDE * mp.STEP * (mp.POINTS - 1) / 2, abs=1e-9)
     assert all(0 < a - b <= mp.LEAD_STEP + 1e-9 for a, b in zip(gate, gate[1:]))
-    # the lead-in holds the first segment's state, as the search's first point does
+    # a lead-in holds the first segment's state, as the search's first point does
     for name, level in zip(("Bswh", "Bch", "Bbsh", "Bswhb"), (*mp.SEGMENTS[0], 1 - mp.SEGMENTS[0][0])):
         values = pwl_values(lines[name])
         assert all(values[u] == level for u in lead)
